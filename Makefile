@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 RTL := rtl/incora_ctrl.sv rtl/incora_ctrl_cosim.sv
 
-.PHONY: all rtl envelope wake powerdown stability bench meter-test signoff test clean
+.PHONY: all rtl envelope envelope_codes31 wake powerdown stability bench crossings meter-test signoff test clean
 
 all: rtl
 
@@ -18,12 +18,23 @@ build/rtl/incora_ctrl.vvp: $(RTL)
 rtl: build/rtl/incora_ctrl.vvp
 
 # Whole-circuit benches at one corner
-envelope wake powerdown stability: rtl
+# signoff sim exits 1 when a simulation fails and also when a row of the bench is
+# still open, so read its last lines for which one it was.
+envelope envelope_codes31 wake powerdown stability: rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@-$(CORNER)
 
 # Any bench of the configuration: make bench BENCH=trim_span CORNER=ff_85C_1v89
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
+
+# Each block's shortest bench at the crossings of the specification's ranges (outside CI)
+CROSSING_CORNERS := ss_m40C_1v71 ff_85C_1v71 ss_m40C_1v71_low_rc ff_85C_1v89_high_rc
+CROSSING_BENCHES := stability trim_span half_bridge_load xor_sign detector_settle
+crossings: rtl
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench $$corner"; \
+	    signoff sim bench/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner; \
+	done; done
 
 meter-test:
 	$(PYTHON) -m pytest -q tests

@@ -20,6 +20,16 @@ MESSAGE_HZ = 10e6
 FULL_SCALE_V = 0.7
 CODE_BITS = 25
 MID_CODES = int("10000" * 5, 2)
+# Supply pins of the IP, one for each block group, and the bond wire that feeds each
+SUPPLIES = ("vdda", "vdda_drv", "vdda_lo", "vdda_det", "vdda_fol", "vccd")
+BOND_HENRY = 1e-9
+BOND_OHM = 0.3
+
+
+def chain_codes(code, skew=16):
+    """Code word with the four chains at one code and the skew at its own."""
+    fields = [code, code, skew, code, code]
+    return sum(value << (5 * index) for index, value in enumerate(fields))
 
 
 class BenchError(Exception):
@@ -82,11 +92,13 @@ def top(stop, start=10e-9, static_deg=None, pd_release=None, codes=MID_CODES, po
     """
     period = 1 / CARRIER_HZ
     edge = 25e-12
-    lines = [
-        "* Supplies",
-        "vvdda vdda 0 {vdd}",
-        "vvdda_fol vdda_fol 0 {vdd}",
-        "vvccd vccd 0 {vccd}",
+    lines = ["* Supplies, each pin through a bond wire"]
+    for name in SUPPLIES:
+        level = "{vccd}" if name == "vccd" else "{vdd}"
+        lines += [f"v{name} {name}_source 0 {level}",
+                  f"r{name}_wire {name}_source {name}_wire {BOND_OHM:g}",
+                  f"l{name}_wire {name}_wire {name} {BOND_HENRY:g}"]
+    lines += [
         "vvbias bias_supply 0 {vdd}",
         "",
         "* Reference current, from a cascoded source of about 1 Mohm",
@@ -103,11 +115,15 @@ def top(stop, start=10e-9, static_deg=None, pd_release=None, codes=MID_CODES, po
     magnitude_i, magnitude_q, (negative_i, signs_i), (negative_q, signs_q) = message(stop, start, static_deg, magnitude)
     lines += [
         "",
-        "* Baseband: the magnitude DACs are referred to mag_ref, the sign lines are logic",
+        "* Baseband: the magnitude DACs take mag_ref through their reference filter, the sign lines are logic",
         f"vmagnitude_i magnitude_i 0 {pwl(magnitude_i)}",
         f"vmagnitude_q magnitude_q 0 {pwl(magnitude_q)}",
-        *(["bmag_i mag_i_source 0 v = v(mag_ref_i) + v(magnitude_i)",
-           "bmag_q mag_q_source 0 v = v(mag_ref_q) + v(magnitude_q)"] if mag_fixed is None else
+        "rreference_i mag_ref_i reference_i 10k",
+        "creference_i reference_i 0 1p",
+        "rreference_q mag_ref_q reference_q 10k",
+        "creference_q reference_q 0 1p",
+        *(["bmag_i mag_i_source 0 v = v(reference_i) + v(magnitude_i)",
+           "bmag_q mag_q_source 0 v = v(reference_q) + v(magnitude_q)"] if mag_fixed is None else
           [f"vmag_i mag_i_source 0 {mag_fixed}", f"vmag_q mag_q_source 0 {mag_fixed}"]),
         "rmag_i mag_i_source mag_i 500",
         "rmag_q mag_q_source mag_q 500",
@@ -120,6 +136,7 @@ def top(stop, start=10e-9, static_deg=None, pd_release=None, codes=MID_CODES, po
         "vclk clk_source 0 pulse(0 {vccd} 2.5n 100p 100p 12.4n 25n)",
         "vrst_n rst_n_source 0 pwl(0 0 1n 0 1.1n {vccd})",
         "vtrim_load trim_load_source 0 pwl(0 0 1n 0 1.1n {vccd} 5n {vccd} 5.1n 0)",
+        "vcal_req cal_req_source 0 0",
     ]
     if powered_down:
         lines.append("vpd pd_source 0 {vccd}")
@@ -127,7 +144,7 @@ def top(stop, start=10e-9, static_deg=None, pd_release=None, codes=MID_CODES, po
         lines.append("vpd pd_source 0 0")
     else:
         lines.append(f"vpd pd_source 0 pwl(0 {{vccd}} {pd_release:.6g} {{vccd}} {pd_release + 100e-12:.6g} 0)")
-    for name in ("clk", "rst_n", "trim_load", "pd"):
+    for name in ("clk", "rst_n", "trim_load", "cal_req", "pd"):
         lines.append(f"r{name} {name}_source {name} 1k")
     data = []
     for bit in reversed(range(CODE_BITS)):
@@ -140,8 +157,8 @@ def top(stop, start=10e-9, static_deg=None, pd_release=None, codes=MID_CODES, po
         "* Antenna port",
         "rload rf_p rf_n 50",
         "",
-        "xtop vdda vdda_fol vccd 0 lo_i_p lo_i_n lo_q_p lo_q_n mag_i mag_q mag_ref_i mag_ref_q",
-        "+ neg_i neg_q ibias rf_p rf_n pd clk rst_n trim_load",
+        "xtop vdda vdda_drv vdda_lo vdda_det vdda_fol vccd 0 lo_i_p lo_i_n lo_q_p lo_q_n mag_i mag_q mag_ref_i mag_ref_q",
+        "+ neg_i neg_q ibias rf_p rf_n pd clk rst_n trim_load cal_req",
         "+ " + " ".join(data),
         "+ " + " ".join(code_nets) + " incora",
     ]
@@ -158,7 +175,7 @@ def deck(title, body, control, logic_file):
     netlist = setting("netlist")
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / "spice" / f"{level}.spice"}"' for level in LEVELS]
-    lines += [f'.model incora_logic d_cosim simulation="ivlng" sim_args=["{logic_file}"]', body,
+    lines += [f'.model incora_logic d_cosim simulation="ivlng" sim_args=["{logic_file}"]', ".options klu", body,
               ".control", control, ".endc", ".end", ""]
     return "\n".join(lines)
 

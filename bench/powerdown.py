@@ -7,12 +7,12 @@ import incora_bench as bench
 
 STOP_S = 40e-9
 WINDOW = "from=20n to=40n"
+ANALOG = [name for name in bench.SUPPLIES if name != "vccd"]
 
 # The rails start charged, as they are when power-down follows full-scale output.
-CONTROL = f"""save i(vvdda) i(vvdda_fol)
+CONTROL = f"""save {" ".join(f"i(v{name})" for name in ANALOG)}
 tran 5p {STOP_S:g}
-meas tran idd_vdda avg i(vvdda) {WINDOW}
-meas tran idd_vdda_fol avg i(vvdda_fol) {WINDOW}"""
+{chr(10).join(f"meas tran idd_{name} avg i(v{name}) {WINDOW}" for name in ANALOG)}"""
 
 
 def main():
@@ -24,8 +24,8 @@ def main():
         body = bench.top(STOP_S, static_deg=45.0, powered_down=True, mag_fixed=level)
         body += "\n.ic v(xtop.rail_i)=0.7 v(xtop.rail_q)=0.7"
         log, spent = bench.simulate(folder, f"powerdown_{name}", bench.deck(f"Incora power-down, {name}", body, CONTROL, logic))
-        found = bench.measures(log, ["idd_vdda", "idd_vdda_fol"])
-        figures[f"idd_{name}_ua"] = -1e6 * (found["idd_vdda"] + found["idd_vdda_fol"])
+        found = bench.measures(log, [f"idd_{supply}" for supply in ANALOG])
+        figures[f"idd_{name}_ua"] = -1e6 * sum(found[f"idd_{supply}"] for supply in ANALOG)
         figures[f"idd_follower_{name}_ua"] = -1e6 * found["idd_vdda_fol"]
         seconds += spent
     figures = {"idd_ua": max(figures["idd_full_scale_ua"], figures["idd_zero_ua"])} | figures

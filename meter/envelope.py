@@ -124,6 +124,59 @@ def cycle_amplitudes(waves, positive, negative, reference, start_s, stop_s):
     return 0.5 * (edges[:-1] + edges[1:]), np.abs(phasors(time, signal, edges))
 
 
+def cycle_means(time, signal, edges):
+    """Mean of a signal over each carrier cycle between reference edges."""
+    grid = (np.arange(SAMPLES_PER_CYCLE) + 0.5) / SAMPLES_PER_CYCLE
+    return np.array([np.interp(start + grid * (stop - start), time, signal).mean()
+                     for start, stop in zip(edges[:-1], edges[1:])])
+
+
+def level_crossings(time, signal, level):
+    """Times at which a logic signal crosses the level, either way."""
+    above = signal >= level
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def rail_tracking(waves, rails, signs, reference, start_s, stop_s, logic_high):
+    """Rail RSS flatness and the rail left at each sign flip.
+
+    rails and signs are (I, Q) column names. The RSS of the two rails is averaged
+    over each carrier cycle, and its peak to peak over the window is given in dB.
+    At every crossing of a sign line, the rail of that branch is averaged over the
+    carrier cycle that holds the crossing, and the largest of these is returned.
+    """
+    time = column(waves, "time")
+    if time[0] > start_s or time[-1] < stop_s:
+        raise MeterError(f"the waveform runs {time[0]:.4g} to {time[-1]:.4g} s and does not cover {start_s:.4g} to {stop_s:.4g} s")
+    edges = rising_crossings(time, column(waves, reference))
+    edges = edges[(edges >= start_s) & (edges <= stop_s)]
+    if len(edges) < 3:
+        raise MeterError(f"only {len(edges)} carrier edges between {start_s:.4g} and {stop_s:.4g} s")
+    rail_i, rail_q = (column(waves, name) for name in rails)
+    rss = cycle_means(time, np.sqrt(rail_i ** 2 + rail_q ** 2), edges)
+    if rss.min() <= 0:
+        raise MeterError("the rails are both at zero in some carrier cycle")
+
+    at_flip = []
+    for rail, sign in zip((rail_i, rail_q), signs):
+        for flip in level_crossings(time, column(waves, sign), logic_high / 2):
+            if not edges[0] <= flip < edges[-1]:
+                continue
+            cycle = np.searchsorted(edges, flip, side="right") - 1
+            at_flip.append(cycle_means(time, rail, edges[cycle:cycle + 2])[0])
+    if not at_flip:
+        raise MeterError("no sign flip inside the window")
+    return {
+        "rail_rss_pp_db": 20 * np.log10(rss.max() / rss.min()),
+        "rail_rss_max_v": rss.max(),
+        "rail_rss_min_v": rss.min(),
+        "rail_at_flip_v": max(at_flip),
+        "sign_flips": len(at_flip),
+    }
+
+
 def settle_time(centres, amplitude, final, release_s, tolerance_db=0.5, hold_s=20e-9):
     """Time from release until the envelope stays within the tolerance of its final value.
 
