@@ -5,7 +5,10 @@ The Incora architecture was reviewed before any design work by reviewers who had
 no part in it and who worked concrete cases by hand. Each finding below was shown
 with a failing case, and the architecture was changed for it. The last column names the run
 that covers the case today, or says that the part is not built yet. A second
-reading of the architecture and the specification added cases 12 to 14.
+reading of the architecture and the specification added cases 12 to 14. A
+review of the first cut, with its rails, per-cycle envelope and supply current
+by block measured in transient runs, added cases 15 to 18, and a review of the
+push-pull follower output stage before it was built added cases 19 to 25.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +83,9 @@ reading of the architecture and the specification added cases 12 to 14.
      - The wake run and 30 whole-circuit duty samples were not budgeted in
        CPU time.
      - medium
-     - Wake stops at 250 ns, duty samples run on one chain and the detector,
-       and every whole-circuit bench prints its CPU seconds.
+     - The wake record stops at 100 ns and a wake-up that has not settled
+       within it fails the bench, duty samples run on one chain and the
+       detector, and every whole-circuit bench prints its CPU seconds.
      - Figure ``cpu_s`` of benches ``envelope``, ``wake`` and ``powerdown``.
    * - 10
      - Two equal RC sections in a ladder have a slow pole at 2.6 RC, and a full
@@ -126,3 +130,93 @@ reading of the architecture and the specification added cases 12 to 14.
        it for the last 20 ns of the record.
      - Bench ``wake``, and the meter test that shows the record-end value
        hiding a slow wake-up.
+   * - 15
+     - The follower sources only, and its rails lag the magnitude by about 5 ns
+       at tt. A sign flips while its rail is still 0.225 V, and the per-cycle
+       rail RSS moves 0.67 to 0.76 V, so the envelope ripple stays above 1 dB
+       after any trim.
+     - high
+     - Push-pull output inside the compensated loop with its output device
+       biased near zero, and no more rail decoupling than the carrier ripple
+       needs.
+     - The envelope bench prints ``rail_rss_pp_db`` and ``rail_at_flip_v`` at
+       every corner (rows ``rail_tracking`` and ``rail_at_flip``); bench
+       ``stability`` has sinking cases.
+   * - 16
+     - By block at tt, vdda carried 21.5 mA in the half bridges, 6.8 in the
+       chains, 6.1 in the LO buffers and 0.6 in the detectors, and the followers
+       12.6. Efficiency was 2.94 % at tt and 2.39 % at ff.
+     - high
+     - A current budget for each block group, detectors, taps and XOR running
+       only while ``cal`` is high, and 3.4 % on the schematic at every corner.
+     - The top level has a supply pin for each block group, and the envelope
+       bench prints each group's current at mid codes and, as bench
+       ``envelope_codes31``, with the chain codes at 31.
+   * - 17
+     - Mid code sat at 45 % duty at every corner, so the I+ and Q+ searches
+       peg at code 31 and the I- and Q- searches follow them. At ss the chain
+       stopped toggling at code 31.
+     - high
+     - Mid code within 50 +- 1 % at the half-bridge tap at every corner and a
+       carrier at every code.
+     - Bench ``trim_span`` at every corner, measured at the tap; bench
+       ``search_decisions`` with each code at 0 and 31.
+   * - 18
+     - The skew step was 3.3 ps at ss, and the bench averaged the rising and
+       falling edges where the chains time from the falling one.
+     - medium
+     - The step is measured on the falling edge, and the range is set from the
+       LO's I/Q skew, mismatch and the extraction asymmetry.
+     - Bench ``trim_span`` prints the skew step at ss and the span at ff.
+   * - 19
+     - A sink mirrored from a low-current replica of M2 turns on against M2
+       at ff, 85 C with a 0.7 V rail, because the replica's diode load sits
+       below the rail and the replica conducts backwards (4.7 to 10 mA).
+     - high
+     - No replica drain is allowed below the rail, and the sink is held off
+       while M2 carries more than its minimum current.
+     - Bench ``follower_dc`` prints the sink current against the rail at ff.
+   * - 20
+     - A sink path biased at a few uA puts a pole at 9 to 12 MHz, so the
+       phase margin falls to 17 degrees sinking with M2 at half its minimum
+       current and to -30 degrees at a tenth.
+     - high
+     - The sink is driven by a class AB control biased at 50 uA or more, with
+       its pole above three times the unity-gain frequency.
+     - Bench ``stability`` with 5 and 10 mA of net sink current at 0.35 and
+       0.7 V and a rail near zero under reverse current.
+   * - 21
+     - The same few-uA path needs about 100 ns to bring the sink gate up,
+       where a rail falling at 44 mV/ns leaves 2.3 ns.
+     - high
+     - The sink keeps a standing minimum current.
+     - The envelope bench's ``rail_at_flip_v``.
+   * - 22
+     - A 1/100 replica of M2 at another drain voltage carries 1/118 to 1/774
+       of M2's current, so the minimum current spreads three to four times.
+     - medium
+     - Cascode the replica to M2's drain voltage, or state the spread.
+     - Bench ``follower_dc`` prints M2 and sink current against the rail.
+   * - 23
+     - The follower's current budget counted 80 uA for a PMOS stage whose
+       pull-down takes 320 uA, and left out the standing current of the
+       output stage.
+     - medium
+     - The follower current is budgeted per branch, standing current
+       included, within 11 mA for both at full scale.
+     - The envelope bench's ``idd_follower_ma`` (row ``follower_current``).
+   * - 24
+     - A diode-connected ``mag_ref`` replica has its drain at 0.5 to 0.6 V
+       where M1's drain sits at 1.1 to 1.4 V, which alone moves its VGS by
+       4.5 to 5 mV.
+     - medium
+     - The replica's drain is held at the voltage of M1's drain.
+     - Bench ``follower_dc`` prints ``mag_ref_error_mv`` at every corner.
+   * - 25
+     - A rail held within 0.1 V of its zero at 44 mV/ns needs a loop
+       unity-gain frequency of at least 70 MHz at ss with high capacitance,
+       where the plan asked for 80 MHz of closed-loop bandwidth.
+     - low
+     - The target is a unity-gain frequency of at least 70 MHz, or a sign
+       path delayed to the rail's minimum.
+     - Bench ``stability`` prints the unity-gain frequency of every case.
