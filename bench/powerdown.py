@@ -5,8 +5,8 @@ from pathlib import Path
 
 import incora_bench as bench
 
-STOP_S = 40e-9
-WINDOW = "from=20n to=40n"
+STOP_S = 80e-9
+WINDOW = "from=60n to=80n"
 ANALOG = [name for name in bench.SUPPLIES if name != "vccd"]
 
 # The rails start charged, as they are when power-down follows full-scale output.
