@@ -24,16 +24,26 @@ gate-source voltages of replicas of the followers' input devices. For example, a
 full-scale I of 0.7 V is `mag_i = mag_ref_i + 0.7 V`, about 1.25 V at 27 C.
 
 The detectors (two-section RC low-passes into a StrongARM latch) compare each
-branch's high-side gate with its complement, and the XOR of the two branches
-with its complement. They are in place, but in this version the strobe is held
-low because the calibration sequence is not built yet.
+branch's timing taps with each other, and the XOR of the two branches with its
+complement. The taps, the XOR and the detectors only toggle while the logic's
+`cal` is high, so outside calibration they draw leakage alone. In this version
+`cal` follows a synchronised `cal_req` while the circuit is powered up, and the
+strobe is held low because the calibration sequence is not built yet.
+
+Each block group has its own supply pin and its own MIM decoupling, because in
+the package every pin comes in through a bond wire of about 1 nH. The pins are
+tied together on the board. Keeping them apart on the die also lets a test
+measure each group's current.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| `vdda`, `vss` | supply | 1.71 to 1.89 V analog supply and ground |
-| `vdda_fol` | supply | follower supply, tied to `vdda` on the chip; a pin of its own so that its current can be measured apart |
+| `vdda`, `vss` | supply | 1.71 to 1.89 V analog supply of the half bridges with their taps and the bias, and ground |
+| `vdda_drv` | supply | chains and muxes, same voltage as `vdda` |
+| `vdda_lo` | supply | LO buffers, same voltage as `vdda` |
+| `vdda_det` | supply | detectors and phase XOR, same voltage as `vdda` |
+| `vdda_fol` | supply | followers, same voltage as `vdda` |
 | `vccd` | supply | logic supply, the same voltage as `vdda` |
 | `lo_i_p`, `lo_i_n`, `lo_q_p`, `lo_q_n` | in | 2.4 GHz LO, four phases, rail to rail, Q a quarter period after I |
 | `mag_i`, `mag_q` | in | magnitude above `mag_ref_i`, `mag_ref_q`, up to VDDA - 0.2 V in all |
@@ -44,6 +54,7 @@ low because the calibration sequence is not built yet.
 | `pd` | in | power-down, high is off |
 | `clk`, `rst_n` | in | 40 MHz logic clock and reset |
 | `trim_load`, `trim_data[24:0]` | in | code load, taken at the next clock edge |
+| `cal_req` | in | calibration mode request, synchronised to `clk` |
 | `trim_code[24:0]` | out | codes in force: I+ [4:0], Q+ [9:5], skew [14:10], I- [19:15], Q- [24:20] |
 
 ## Results
