@@ -1,90 +1,126 @@
-trim_span: chain duty and lo_buffer delay against their codes
+trim_span: chain duty at the tap and lo_buffer skew delay against their codes
 .include ../spice/trim_array.spice
 .include ../spice/lo_buffer.spice
 .include ../spice/chain.spice
 .include ../spice/tg_mux.spice
+.include ../spice/driver.spice
+.include ../spice/half_bridge.spice
+.include ../spice/detector.spice
+.include ../spice/phase_xor.spice
 
-.param code=16 skew=16
+.param code=16
 .param per=416.7p
 
-vdda vdda 0 {vdd}
-vlo src 0 pulse(0 {vdd} 100p 25p 25p {per/2-25p} {per})
-rlo src lo 100
-vlob srcb 0 pulse(0 {vdd} {100p+per/2} 25p 25p {per/2-25p} {per})
-rlob srcb lob 100
+* supplies split by block
+vbuffer vbuffer 0 {vdd}
+vbuffer_n vbuffer_n 0 {vdd}
+vdriver vdriver 0 {vdd}
+vbridge vbridge 0 {vdd}
 
-* code bits
+* LO pair through source resistors
+vlop srcp 0 pulse(0 {vdd} 100p 25p 25p {per/2-25p} {per})
+vlon srcn 0 pulse({vdd} 0 100p 25p 25p {per/2-25p} {per})
+rlop srcp lop 100
+rlon srcn lon 100
+
+* code bits, one code on the chain and on both buffers
 vc0 c0 0 {vdd*(code-2*floor(code/2))}
 vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vc4 c4 0 {vdd*floor(code/16)}
-vs0 s0 0 {vdd*(skew-2*floor(skew/2))}
-vs1 s1 0 {vdd*(floor(skew/2)-2*floor(skew/4))}
-vs2 s2 0 {vdd*(floor(skew/4)-2*floor(skew/8))}
-vs3 s3 0 {vdd*(floor(skew/8)-2*floor(skew/16))}
-vs4 s4 0 {vdd*floor(skew/16)}
 
-* lo_buffers on both phases into one chain, mux and half-bridge input
-xbuf vdda 0 0 lo buf s0 s1 s2 s3 s4 lo_buffer
-xbufb vdda 0 0 lob bufb 0 0 0 0 vdda lo_buffer
-xchain vdda 0 buf bufb carrier vdda c0 c1 c2 c3 c4 chain
-xmux vdda 0 carrier 0 0 vdda out tg_mux
-xhn hb out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhp hb out vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* half-bridge input route (wire load estimate)
-cwhb out 0 10f
+* Q branch as in the circuit
+* Both buffers take the skew code, so it moves the carrier without touching its duty.
+xbuffer_p vbuffer 0 0 lop buf_p c0 c1 c2 c3 c4 lo_buffer
+xbuffer_n vbuffer_n 0 0 lon buf_n c0 c1 c2 c3 c4 lo_buffer
+xdriver vdriver 0 buf_p buf_n 0 drive c0 c1 c2 c3 c4 0 0 0 0 vdriver driver
+xbridge vbridge 0 drive 0 sw tap tap_b 0 half_bridge
+
+* bridge end, rail held at ground as in calibration
+cload sw load 100p
+rload load 0 20
+
+* tap loads, the detector and one side of the xor
+xdetector vbridge 0 tap tap_b 0 decision detector
+xxor vbridge 0 tap tap_b 0 vbridge phase phase_b phase_xor
+
 
 .control
 set num_threads=1
+save v(tap) v(lon) v(buf_n) i(vbuffer) i(vdriver)
+let period = 416.7e-12
 let high = vector(32)
-let rise = vector(32)
-let fall = vector(32)
 let lag = vector(32)
+let toggles = vector(32)
+let idd_chain = 0
+let idd_buffer = 0
 let ncode = 0
 while ncode < 32
   alterparam code = $&ncode
-  alterparam skew = 16
   reset
-  tran 1p 4n
-  meas tran trise when v(out)=0.9 rise=8
-  meas tran tfall when v(out)=0.9 fall=8
-  let high[ncode] = tfall - trise
-  let rise[ncode] = trise
-  let fall[ncode] = tfall
-  alterparam code = 16
-  alterparam skew = $&ncode
-  reset
-  tran 1p 4n
-  meas tran lor when v(lo)=0.9 rise=8
-  meas tran lof when v(lo)=0.9 fall=8
-  meas tran bur when v(buf)=0.9 rise=8
-  meas tran buf when v(buf)=0.9 fall=8
-  let lag[ncode] = (bur - lor + buf - lof)/2
+  tran 1p 3.2n
+
+  * The tap swings about 1.3 V into the detector's first section, so the duty is
+  * taken from its mean within its own swing, which is what the filter averages.
+  meas tran vlow min v(tap) from=1.5n to=3.1668n
+  meas tran vhigh max v(tap) from=1.5n to=3.1668n
+  meas tran mean_tap avg v(tap) from=1.5n to=3.1668n
+  let swing = v(vbuffer)[0]
+  let toggles[ncode] = 0
+  if vhigh - vlow > 0.5*swing
+    let toggles[ncode] = 1
+  end
+  let high[ncode] = period*(mean_tap - vlow)/(vhigh - vlow + 1e-3)
+
+  * skew delay on the falling edge that the chains use
+  let half = swing/2
+  meas tran tlo when v(lon)=$&half fall=1 td=2n
+  meas tran tbuf when v(buf_n)=$&half fall=1 td=$&tlo
+  let lag[ncode] = tbuf - tlo
+
+  if ncode = 16
+    meas tran ibuf avg i(vbuffer) from=1.5n to=3.1668n
+    meas tran ichain avg i(vdriver) from=1.5n to=3.1668n
+    let idd_buffer = -ibuf*1e3
+    let idd_chain = -ichain*1e3
+  end
   let ncode = ncode + 1
 end
 
 let dhigh = high[1,31] - high[0,30]
 let dlag = lag[1,31] - lag[0,30]
-let chain_span_ps = (high[31] - high[0])*1e12
-let chain_span_pct = chain_span_ps/416.7*100
+let chain_duty_mid_pct = high[16]/period*100
+let chain_duty_min_pct = high[0]/period*100
+let chain_duty_max_pct = high[31]/period*100
+let chain_span_pct = (high[31] - high[0])/period*100
 let chain_step_max_ps = vecmax(abs(dhigh))*1e12
-let chain_duty_mid_pct = high[16]/416.7e-12*100
-* the edge that moves less is the one the code should leave alone
-let rise_move = abs(rise[31] - rise[0])*1e12
-let fall_move = abs(fall[31] - fall[0])*1e12
-let chain_other_edge_ps = rise_move
-if fall_move < rise_move
-  let chain_other_edge_ps = fall_move
+let chain_step_max_pct = chain_step_max_ps/416.7*100
+let chain_monotonic = 0
+if vecmin(dhigh) > 0
+  let chain_monotonic = 1
 end
+let chain_toggles_all = vecmin(toggles)
 let skew_span_ps = (lag[31] - lag[0])*1e12
 let skew_step_max_ps = vecmax(abs(dlag))*1e12
-echo chain_span_ps = $&chain_span_ps
-echo chain_span_pct = $&chain_span_pct
-echo chain_step_max_ps = $&chain_step_max_ps
+let skew_monotonic = 0
+if vecmin(dlag) > 0
+  let skew_monotonic = 1
+end
+let idd_chain_ma = idd_chain
+let idd_buffer_ma = idd_buffer
 echo chain_duty_mid_pct = $&chain_duty_mid_pct
-echo chain_other_edge_ps = $&chain_other_edge_ps
-echo skew_span_ps = $&skew_span_ps
+echo chain_duty_min_pct = $&chain_duty_min_pct
+echo chain_duty_max_pct = $&chain_duty_max_pct
+echo chain_span_pct = $&chain_span_pct
+echo chain_step_max_pct = $&chain_step_max_pct
+echo chain_step_max_ps = $&chain_step_max_ps
+echo chain_monotonic = $&chain_monotonic
+echo chain_toggles_all = $&chain_toggles_all
 echo skew_step_max_ps = $&skew_step_max_ps
+echo skew_span_ps = $&skew_span_ps
+echo skew_monotonic = $&skew_monotonic
+echo idd_chain_ma = $&idd_chain_ma
+echo idd_buffer_ma = $&idd_buffer_ma
 .endc
 .end
