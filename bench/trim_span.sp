@@ -48,9 +48,11 @@ xxor vbridge 0 tap tap_b 0 vbridge phase phase_b phase_xor
 
 .control
 set num_threads=1
-save v(tap) v(lon) v(buf_n) i(vbuffer) i(vdriver)
+save v(tap) v(drive) v(lon) v(buf_n) i(vbuffer) i(vdriver)
 let period = 416.7e-12
 let high = vector(32)
+let high_mux = vector(32)
+let failed = 0
 let lag = vector(32)
 let toggles = vector(32)
 let idd_chain = 0
@@ -73,10 +75,29 @@ while ncode < 32
   end
   let high[ncode] = period*(mean_tap - vlow)/(vhigh - vlow + 1e-3)
 
-  * skew delay on the falling edge that the chains use
+  * The mux output swings rail to rail, so its duty comes from crossings at half
+  * the supply. A crossing that is not found leaves its sentinel and fails the run.
   let half = swing/2
+  let mux_rise = 0
+  let mux_fall = 0
+  meas tran mux_rise when v(drive)=$&half rise=1 td=2n
+  meas tran mux_fall when v(drive)=$&half fall=1 td=$&mux_rise
+  if mux_rise = 0
+    let failed = failed + 1
+  end
+  if mux_fall <= mux_rise
+    let failed = failed + 1
+  end
+  let high_mux[ncode] = mux_fall - mux_rise
+
+  * skew delay on the falling edge that the chains use
+  let tlo = 0
+  let tbuf = 0
   meas tran tlo when v(lon)=$&half fall=1 td=2n
   meas tran tbuf when v(buf_n)=$&half fall=1 td=$&tlo
+  if tbuf <= tlo
+    let failed = failed + 1
+  end
   let lag[ncode] = tbuf - tlo
 
   if ncode = 16
@@ -91,6 +112,7 @@ end
 let dhigh = high[1,31] - high[0,30]
 let dlag = lag[1,31] - lag[0,30]
 let chain_duty_mid_pct = high[16]/period*100
+let duty_mux_mid_pct = high_mux[16]/period*100
 let chain_duty_min_pct = high[0]/period*100
 let chain_duty_max_pct = high[31]/period*100
 let chain_span_pct = (high[31] - high[0])/period*100
@@ -109,14 +131,28 @@ if vecmin(dlag) > 0
 end
 let idd_chain_ma = idd_chain
 let idd_buffer_ma = idd_buffer
+if toggles[16] = 0
+  let failed = failed + 1
+end
+
+* Figures are printed only when every crossing was found, so a missing one fails.
+if failed > 0
+  echo trim_span: $&failed measures failed, no figures printed
+  quit 1
+end
+echo duty_mux_mid_pct = $&duty_mux_mid_pct
 echo chain_duty_mid_pct = $&chain_duty_mid_pct
-echo chain_duty_min_pct = $&chain_duty_min_pct
-echo chain_duty_max_pct = $&chain_duty_max_pct
-echo chain_span_pct = $&chain_span_pct
-echo chain_step_max_pct = $&chain_step_max_pct
-echo chain_step_max_ps = $&chain_step_max_ps
-echo chain_monotonic = $&chain_monotonic
 echo chain_toggles_all = $&chain_toggles_all
+
+* A code whose tap does not toggle has no duty, so the span and steps are left out.
+if chain_toggles_all = 1
+  echo chain_duty_min_pct = $&chain_duty_min_pct
+  echo chain_duty_max_pct = $&chain_duty_max_pct
+  echo chain_span_pct = $&chain_span_pct
+  echo chain_step_max_pct = $&chain_step_max_pct
+  echo chain_step_max_ps = $&chain_step_max_ps
+  echo chain_monotonic = $&chain_monotonic
+end
 echo skew_step_max_ps = $&skew_step_max_ps
 echo skew_span_ps = $&skew_span_ps
 echo skew_monotonic = $&skew_monotonic
