@@ -5,14 +5,16 @@ Follower loop stability, Tian injection at the sense point
 vdda vdda 0 {vdd}
 vpd pd 0 0
 vpdb pd_b 0 {vdd}
+vhold hold 0 0
 iref vdda nref 10u
 
 .param magnitude=0.35
+.param push=0
 
 * bias and both followers, Q idles at zero
 xbias vdda 0 nref pd pd_b ibias_i ibias_q bias
-xfol vdda 0 mag rail sense mag_ref ibias_i pd pd_b follower
-xfolq vdda 0 mag_q rail_q rail_q mag_ref_q ibias_q pd pd_b follower
+xfol vdda 0 mag rail sense mag_ref ibias_i pd pd_b hold follower
+xfolq vdda 0 mag_q rail_q rail_q mag_ref_q ibias_q pd pd_b hold follower
 
 * magnitude input through its source impedance
 emag nmag 0 mag_ref 0 1
@@ -21,28 +23,38 @@ rmag nmagin mag 1k
 emagq nmagq 0 mag_ref_q 0 1
 rmagq nmagq mag_q 1k
 
-* half-bridge load, its mean current only
+* half-bridge load, its mean current, and what a sinking case pushes back
+* Near a zero rail the bridge returns about 0.46 mA of mean current into the rail.
 rload rail 0 120
+ipush 0 rail dc {push}
 rloadq rail_q 0 120
+ipushq 0 rail_q dc 0.46m
 
 * loop break between rail and its sense
 vbreak rail sense dc 0 ac 1
 iinject 0 rail dc 0 ac 0
 
 .control
+set num_threads=1
 set worst = 1000
-foreach value 0.05 0.35 0.7
-  set tag = "rail_0p05"
-  if $value = 0.35
-    set tag = "rail_0p35"
-  end
-  if $value = 0.7
-    set tag = "rail_0p7"
-  end
-  alterparam magnitude = $value
+set tags = ( source_0p05 source_0p35 source_0p7 sink_5ma_0p35 sink_10ma_0p7 reverse_0p01 )
+set levels = ( 0.05 0.35 0.7 0.35 0.7 0.01 )
+set pushes = ( 0 0 0 7.917m 15.833m 0.46m )
+let index = 1
+foreach tag $tags
+  set level = $levels[$&index]
+  set current = $pushes[$&index]
+  let index = index + 1
+  alterparam magnitude = $level
+  alterparam push = $current
   reset
   op
-  echo "rail_v_$tag = $&v(rail)"
+  let railnow = v(rail)
+  let m2current = 1000*@m.xfol.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
+  let m3current = 1000*@m.xfol.xm3.msky130_fd_pr__nfet_01v8[id]
+  echo "rail_v_$tag = $&railnow"
+  echo "m2_ma_$tag = $&m2current"
+  echo "m3_ma_$tag = $&m3current"
 
   * voltage injection
   alter vbreak acmag = 1
@@ -64,8 +76,8 @@ foreach value 0.05 0.35 0.7
   let loop = -1/(1 - 1/d)
   let loopmag = mag(loop)
   let loopph = 180/pi*cph(loop)
-  meas ac funity when loopmag=1 fall=1
-  meas ac phunity find loopph when loopmag=1 fall=1
+  meas ac funity when loopmag=1 fall=last
+  meas ac phunity find loopph when loopmag=1 fall=last
   let pm = 180 + phunity
   let fu = funity/1e6
   echo "pm_$tag = $&pm"
@@ -73,19 +85,8 @@ foreach value 0.05 0.35 0.7
   if pm < $worst
     set worst = "$&pm"
   end
-
-  * closed loop from the magnitude input
   alter iinject acmag = 0
-  alter vmag acmag = 1
-  ac dec 40 100k 10g
-  set third = $curplot
-  let closed = mag(v(rail))
-  let half = closed[0]/sqrt(2)
-  meas ac f3db when closed=half fall=1
-  let bw = f3db/1e6
-  echo "bw_mhz_$tag = $&bw"
-  alter vmag acmag = 0
-  destroy {$first} {$second} {$third}
+  destroy {$first} {$second}
 end
 echo "phase_margin_deg = $worst"
 .endc

@@ -1,5 +1,5 @@
-* Super-source follower rail modulator
-.subckt follower vdda vss mag rail rail_sense mag_ref ibias pd pd_b
+* Super-source follower rail modulator with a push-pull output
+.subckt follower vdda vss mag rail rail_sense mag_ref ibias pd pd_b hold
 
 * bias input, 20 uA sunk by the bias block
 * 8 um per 20 uA unit at l = 2 for every PMOS source below, long to hold
@@ -10,61 +10,79 @@ xpoff ibias pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 * current sources
 * 40 uA into M1
 xpm1 x ibias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74
-* 20 uA into the replica
-xprep reptop ibias vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* 18.5 uA, 5 uA above the current that MP6 steals, so the sink idles
-xpsink t ibias vdda vdda sky130_fd_pr__pfet_01v8 w=7.4 l=2 nf=2 ad=2.146 as=2.146 pd=15.96 ps=15.96
+* 25 uA into the replica drain, 20 uA for the replica and 5 uA for its cascode
+xprep reptop ibias vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* 100 uA, the set point of the sink control
+xpset fold ibias vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=2 nf=8 ad=5.8 as=5.8 pd=44.32 ps=44.32
+* 2.5 uA standing in the sink diode
+xpstand sgate ibias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 20 uA into the NMOS bias diode
 xpn nbias ibias vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnoff nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* M1 and its replica
-* M1 sits in a deep n-well with its body on its source, as does the level shifter.
-* Long l keeps the drain-induced shift of VGS near 8 mV over the rail range.
-xm1 x mag rail_sense rail_sense sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
-* half of M1 at half its current, same density
-xm1rep reptop mag_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-* The level shift puts the replica drain near the middle of the drain range of M1,
-* which centres the DIBL error on the transfer.
-xshift vdda reptop mag_ref mag_ref sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-* 5 uA
-xnshift mag_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode bias
+* The top diode copies the PMOS stage at 1/32 of its current density, so xcopy sits at the
+* voltage of X. The lower diode sets vcasp one cascode VSG below it.
+xcopy1 xcopy xcopy vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xcopy2 vcasp vcasp xcopy vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 10 uA
+xncopy vcasp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PMOS stage, opened in power-down
+* zero reference
+* half of M1 at half its current, same density, its drain held at the voltage of X
+xm1rep reptop mag_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xrepcas mag_ref vcasp reptop vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 5 uA
+xnref mag_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* M1
+* M1 sits in a deep n-well with its body on its source, as does the replica of M2.
+xm1 x mag rail_sense rail_sense sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+
+* cut of the PMOS stage, in power-down and on hold
+xrunp1 runm pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrunp2 run hold runm vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrunn1 run pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrunn2 run hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcutp cut run vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcutn cut run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PMOS stage
 * wide, so the switch costs the PMOS stage no headroom
-xpsw vsw pd vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
-* 80 uA, lvt keeps X high enough for M1 at a 0.7 V rail at ss
+xpsw vsw cut vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
+* lvt keeps X high enough for M1 at a 0.7 V rail at ss
 xmp3 g2 x vsw vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6 ad=4.64 as=4.64 pd=34.32 ps=34.32
-* 320 uA, lets g2 fall at about 0.2 V/ns so the rail follows the envelope down
+* 320 uA, lets g2 fall at about 0.2 V/ns
 xn4 g2 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=5.22 as=5.22 pd=41.22 ps=41.22
-xg2off g2 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2off g2 cut vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Miller compensation
-* 1 pf sets the 40 to 70 MHz unity-gain frequency with gm of M1
 xcc x ncc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* 1.5 kohm, near 1/gm of the PMOS stage, cancels its right half-plane zero.
-* A larger value puts a left half-plane zero in band and lifts the crossover into the output pole at ss.
+* 1.5 kohm, near 1/gm of the PMOS stage, cancels its right half-plane zero
 xrz ncc g2 vss sky130_fd_pr__res_high_po w=0.69 l=3.2
 
 * output device
-* M2 also sits in a deep n-well with its body on the rail, because the body effect
-* alone would push g2 past the headroom of the PMOS stage at ss, -40 C.
-* 6 mA at a 0.7 V rail
+* M2 sits in a deep n-well with its body on the rail, for gate headroom at ss
 xm2 vdda g2 rail rail sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=30 ad=46.4 as=46.4 pd=329.28 ps=329.28
 
-* class AB sink
-* MP6 copies a sixth of the PMOS stage current and takes it out of the sink
-* bias, so the sink opens when the loop turns the PMOS stage off.
-xmp6 s x vsw vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn7 s s vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn8 t s vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 5 kohm degeneration makes the sink grow faster than its bias current
-xn9 t t tdeg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrdeg tdeg vss vss sky130_fd_pr__res_high_po w=0.35 l=5.4
-* 40x of the degenerated diode
-xm3 rail t vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
-xtoff t pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sink control
+* A thirtieth of M2 on the same gate and rail reads the VGS of M2. Up to the set point, its
+* current is taken from the fold, and the rest of the set point goes through the cascode
+* into the sink diode. Above the set point the cascode cuts off and the fold falls toward
+* the rail, so the replica never conducts backwards and the sink idles on its standing current.
+* The replica drain sits near X, not at vdda, so the ratio spreads with its DIBL.
+xm2rep fold g2 rail rail sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xscas sgate vcasp fold vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xsdiode sgate sgate sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1 kohm lets the sink grow faster than the control current
+xrsdeg sdeg vss vss sky130_fd_pr__res_high_po w=0.35 l=1.08
+xsoff sgate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The replica, the sink and the decoupling capacitor form a local loop that peaked
+* near 300 MHz at ss. 0.2 pF from the sink gate to the rail damps it.
+xcsink sgate rail sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 40x of the sink diode, wide for the triode drop near a zero rail
+xm3 rail sgate vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=24.65 as=24.65 pd=173.3 ps=173.3
 
 * rail decoupling
 * 48 pf holds the 2.4 GHz ripple near 20 mV pp, bottom plates on vss
@@ -76,6 +94,7 @@ xcdec4 rail vss sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
 * wire load estimate, g2 includes the bottom plate of the Miller capacitor
 cwx x vss 10f
 cwg2 g2 vss 40f
-cwt t vss 5f
 cwrep reptop vss 5f
+cwfold fold vss 10f
+cwsgate sgate vss 10f
 .ends follower
