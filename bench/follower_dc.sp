@@ -6,6 +6,7 @@ vdda vdda 0 {vdd}
 vsupf vdda vdda_f 0
 vsupb vdda vdda_b 0
 iref vdda nref 10u
+vhold hold 0 0
 
 * power-down control with real edges
 vpdsrc npd 0 dc 0 pulse(0 {vdd} 1 25p 25p 1 2)
@@ -15,9 +16,17 @@ rpdb npdb pd_b 1k
 
 * bias and both followers, Q idles at zero
 xbias vdda_b 0 nref pd pd_b ibias_i ibias_q bias
-xfol vdda_f 0 mag rail rail mag_ref ibias_i pd pd_b follower
-xfolq vdda 0 mag_q rail_q rail_q mag_ref_q ibias_q pd pd_b follower
-emagq nmagq 0 mag_ref_q 0 1
+xfol vdda_f 0 mag rail rail mag_ref ibias_i pd pd_b hold follower
+xfolq vdda 0 mag_q rail_q rail_q mag_ref_q ibias_q pd pd_b hold follower
+
+* the magnitude DAC's reference inputs
+rdac mag_ref dac_ref 10k
+cdac dac_ref 0 1p
+rdacq mag_ref_q dac_ref_q 10k
+cdacq dac_ref_q 0 1p
+
+* Q magnitude, a level above its own reference
+vmagqsrc nmagq 0 dc 0
 rmagq nmagq mag_q 1k
 
 * magnitude input, a level or step plus an optional full-scale envelope
@@ -26,12 +35,14 @@ venv envelope 0 dc 0
 benv nmagin nmaglevel v = v(envelope)*0.7*abs(sin(2*3.14159265*10e6*time))
 rmag nmagin mag 1k
 
-* half-bridge load, mean part and 2.4 GHz part
+* half-bridge load, mean part and 2.4 GHz part, and a push for the sink test
 rload rail 0 120
+ipush 0 rail dc 0
 iload rail 0 dc 0 pulse(0 0 0 25p 25p 183p 416.7p)
 rloadq rail_q 0 120
 
 .control
+set num_threads=1
 op
 let vref = v(mag_ref)
 let supply = v(vdda)
@@ -66,6 +77,52 @@ foreach value 0 0.1 0.35 0.7
     echo "overhead_ma_full = $&overhead"
   end
 end
+* zero reference, the magnitude at a zero rail extrapolated from 20 and 50 mV
+let refq = v(mag_ref_q)
+set mrefq = "$&refq"
+let worst_ref = 0
+foreach value 0.02 0.05
+  let level = $mref + $value
+  let levelq = $mrefq + $value
+  alter vmagsrc dc = $&level
+  alter vmagqsrc dc = $&levelq
+  op
+  let rail_i = v(rail)
+  let rail_q = v(rail_q)
+  if $value = 0.02
+    set low_i = "$&rail_i"
+    set low_q = "$&rail_q"
+  else
+    set high_i = "$&rail_i"
+    set high_q = "$&rail_q"
+  end
+end
+let zero_i = 1000*(0.02 - $low_i*0.03/($high_i - $low_i))
+let zero_q = 1000*(0.02 - $low_q*0.03/($high_q - $low_q))
+echo "mag_ref_error_mv_i = $&zero_i"
+echo "mag_ref_error_mv_q = $&zero_q"
+let worst_ref = zero_i
+if abs(zero_q) > abs(zero_i)
+  let worst_ref = zero_q
+end
+echo "mag_ref_error_mv = $&worst_ref"
+alter vmagqsrc dc = $mrefq
+
+* sink at a 0.35 V rail, the largest net push that moves the rail by 20 mV
+let level = $mref + 0.35
+alter vmagsrc dc = $&level
+op
+let railquiet = v(rail)
+set quiet = "$&railquiet"
+dc ipush 0 40m 0.1m
+let rise = v(rail) - $quiet - 0.02
+meas dc pushlimit find i-sweep when rise=0 cross=1
+meas dc raillimit find v(rail) when rise=0 cross=1
+let sink = 1000*(pushlimit - raillimit/120)
+echo "sink_ma = $&sink"
+destroy $curplot
+alter ipush dc = 0
+
 let gain = ($rail7 - $rail1)/0.6
 let offset = 1000*($rail1 - 0.1*gain)
 echo "dc_gain = $&gain"

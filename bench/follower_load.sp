@@ -17,6 +17,7 @@ vsupf vdda vdda_fol 0
 vpd pd 0 0
 vpdb pd_b 0 {vdd}
 iref vdda ibias 10u
+vhold hold 0 0
 
 * codes at mid code
 vhigh code_high 0 {vdd}
@@ -49,8 +50,8 @@ rneg_q neg_q_source neg_q 1k
 
 * bias and followers
 xbias vdda 0 ibias pd pd_b ifol_i ifol_q bias
-xfollower_i vdda_fol 0 mag_i rail_i rail_i mag_ref_i ifol_i pd pd_b follower
-xfollower_q vdda_fol 0 mag_q rail_q rail_q mag_ref_q ifol_q pd pd_b follower
+xfollower_i vdda_fol 0 mag_i rail_i rail_i mag_ref_i ifol_i pd pd_b hold follower
+xfollower_q vdda_fol 0 mag_q rail_q rail_q mag_ref_q ifol_q pd pd_b hold follower
 
 * LO buffers at mid code
 xbuffer_ip vdda 0 pd lo_i_p buf_i_p code_low code_low code_low code_low code_high lo_buffer
