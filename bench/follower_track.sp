@@ -24,15 +24,19 @@ bmag_q mag_q_source 0 v = v(dac_ref_q) + 0.7*abs(sin(2*pi*10e6*time))
 rmag_i mag_i_source mag_i 500
 rmag_q mag_q_source mag_q 500
 
-* Rail load of each half bridge, its mean current at 120 ohm, and the 0.46 mA that a
-* bridge returns into a rail held near zero while the other rail is at full scale.
-bload_i rail_i 0 i = v(rail_i)/120 - 0.46m*max(0, 1 - v(rail_i)/0.1)
-bload_q rail_q 0 i = v(rail_q)/120 - 0.46m*max(0, 1 - v(rail_q)/0.1)
+* Rail current of each half bridge, a square at the carrier with real edges, Q a quarter
+* period behind I. Its mean, v (18.5 mS - 10.6 mS/V v), is fitted to two real half bridges on
+* ideal rails over this message at tt. Near zero a rail also takes back the 0.46 mA that a
+* bridge returns while the other rail is at full scale and the signs are held.
+vphase_i phase_i 0 pulse(0 1 0 25p 25p 183.33p 416.67p)
+vphase_q phase_q 0 pulse(0 1 104.17p 25p 25p 183.33p 416.67p)
+bload_i rail_i 0 i = 2*v(phase_i)*(v(rail_i)*(18.5m - 10.6m*v(rail_i)) - 0.46m*max(0, 1 - v(rail_i)/0.1))
+bload_q rail_q 0 i = 2*v(phase_q)*(v(rail_q)*(18.5m - 10.6m*v(rail_q)) - 0.46m*max(0, 1 - v(rail_q)/0.1))
 
 .control
 set num_threads=1
-save v(rail_i) v(rail_q) i(vsupf)
-tran 20p 112n 0 20p
+save v(rail_i) v(rail_q) i(vsupf) @bload_i[i] @bload_q[i]
+tran 5p 112n 0 5p
 let period = 1/2.4e9
 
 * rail of the flipping branch over the carrier cycle that holds its flip
@@ -79,7 +83,26 @@ echo "rail_rss_min_v = $&rss_min"
 echo "rail_rss_pp_db = $&rss_pp"
 
 meas tran supply avg i(vsupf) from=10n to=110n
+meas tran load_i avg @bload_i[i] from=10n to=110n
+meas tran load_q avg @bload_q[i] from=10n to=110n
 let supply_ma = 1000*supply
+let bridge_ma = 1000*(load_i + load_q)
+let overhead_ma = supply_ma - bridge_ma
 echo "follower_supply_ma = $&supply_ma"
+echo "bridge_rail_ma = $&bridge_ma"
+echo "follower_overhead_ma = $&overhead_ma"
+
+* carrier ripple on the I rail at its peak, from its fundamental over ten cycles
+let start = 24*period*ceil(45n/(24*period))
+let stop = start + 10*period
+let ripple_sin = v(rail_i)*sin(2*pi*2.4e9*time)
+let ripple_cos = v(rail_i)*cos(2*pi*2.4e9*time)
+meas tran ripple_s avg ripple_sin from=$&start to=$&stop
+meas tran ripple_c avg ripple_cos from=$&start to=$&stop
+meas tran ripple_total pp v(rail_i) from=$&start to=$&stop
+let ripple_mv = 4000*sqrt(ripple_s^2 + ripple_c^2)
+let ripple_total_mv = 1000*ripple_total
+echo "ripple_2g4_mv_pp = $&ripple_mv"
+echo "ripple_total_mv_pp = $&ripple_total_mv"
 .endc
 .end

@@ -22,23 +22,28 @@ xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 
 xnoff nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode bias
-* The top diode copies the PMOS stage at 1/32 of its current density, so xcopy sits at the
+* The top diode copies the PMOS stage at its current density, so xcopy sits at the
 * voltage of X. The lower diode sets vcasp one cascode VSG below it.
-xcopy1 xcopy xcopy vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xcopy2 vcasp vcasp xcopy vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The lower diode and both cascodes are lvt. With regular devices the stack ran out of
+* headroom at ss, vcasp fell to ground and the replica's drain came off X by 0.4 V.
+xcopy1 xcopy xcopy vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcopy2 vcasp vcasp xcopy vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 10 uA
 xncopy vcasp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * zero reference
-* half of M1 at half its current, same density, its drain held at the voltage of X
-xm1rep reptop mag_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xrepcas mag_ref vcasp reptop vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one finger of M1 at half its current, same density and finger width, its drain held
+* at the voltage of X
+xm1rep reptop mag_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepcas mag_ref vcasp reptop vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 5 uA
 xnref mag_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * M1
 * M1 sits in a deep n-well with its body on its source, as does the replica of M2.
-xm1 x mag rail_sense rail_sense sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+* Narrow on purpose. At a given crossover X slews at 2 pi f_u I/gm, so M1 runs well into
+* strong inversion to let the rail fall at the 44 mV/ns of a full-scale zero crossing.
+xm1 x mag rail_sense rail_sense sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * cut of the PMOS stage, in power-down and on hold
 xrunp1 runm pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,16 +54,18 @@ xcutp cut run vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 xcutn cut run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS stage
-* wide, so the switch costs the PMOS stage no headroom
-xpsw vsw cut vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
-* lvt keeps X high enough for M1 at a 0.7 V rail at ss
-xmp3 g2 x vsw vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* wide, so the switch costs the PMOS stage no headroom, l = 0.18 for its leakage at ff
+xpsw vsw cut vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=0.18 nf=18 ad=14.5 as=14.5 pd=105.8 ps=105.8
+* lvt and wide keep it saturated with g2 at 1.45 V at ss, so X stays above M1's
+* saturation voltage at a 0.7 V rail on the bridge load
+xmp3 g2 x vsw vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=12 ad=8.12 as=8.12 pd=60.06 ps=60.06
 * 320 uA, lets g2 fall at about 0.2 V/ns
 xn4 g2 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=5.22 as=5.22 pd=41.22 ps=41.22
 xg2off g2 cut vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Miller compensation
-xcc x ncc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 0.35 pf, scaled with the gm of M1
+xcc x ncc sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 * 1.5 kohm, near 1/gm of the PMOS stage, cancels its right half-plane zero
 xrz ncc g2 vss sky130_fd_pr__res_high_po w=0.69 l=3.2
 
@@ -73,7 +80,7 @@ xm2 vdda g2 rail rail sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=30 ad=46.4 as=
 * the rail, so the replica never conducts backwards and the sink idles on its standing current.
 * The replica drain sits near X, not at vdda, so the ratio spreads with its DIBL.
 xm2rep fold g2 rail rail sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xscas sgate vcasp fold vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xscas sgate vcasp fold vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xsdiode sgate sgate sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1 kohm lets the sink grow faster than the control current
 xrsdeg sdeg vss vss sky130_fd_pr__res_high_po w=0.35 l=1.08
@@ -85,11 +92,11 @@ xcsink sgate rail sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xm3 rail sgate vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=24.65 as=24.65 pd=173.3 ps=173.3
 
 * rail decoupling
-* 48 pf holds the 2.4 GHz ripple near 20 mV pp, bottom plates on vss
+* 36 pf holds the carrier ripple under 40 mV pp on the bridges' rail current at ff,
+* bottom plates on vss
 xcdec1 rail vss sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
 xcdec2 rail vss sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
 xcdec3 rail vss sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
-xcdec4 rail vss sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
 
 * wire load estimate, g2 includes the bottom plate of the Miller capacitor
 cwx x vss 10f
