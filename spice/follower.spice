@@ -36,6 +36,9 @@ xncopy vcasp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 
 * at the voltage of X
 xm1rep reptop mag_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrepcas mag_ref vcasp reptop vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.3 pf in place of the gate area that the narrow replica gave up. Without it mag_ref
+* rang by 20 to 55 mV under the bridge load.
+xcref mag_ref vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * 5 uA
 xnref mag_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
