@@ -13,3 +13,7 @@ Cutting the Miller capacitor to 0.5 pF doubles the slew rate, but it lifts the c
 ## What the fix needs
 
 X needs more current to slew with, either a larger standing current in M1 or a boost that adds current at X only while M1 is starved, and the crossover must then be held near 70 MHz at ss, for example with the Miller capacitor scaled to the new M1 current. Near a zero rail M3 runs in triode and the loop crossover falls to about 5 MHz (`stability`, case `reverse_0p01`), which also holds the rail up near its minimum. A delay on the sign path, as the architecture allows, would move the flip toward the rail's minimum.
+
+## Fix
+
+M1 was narrowed into strong inversion with a 0.35 pF Miller capacitor, as described in the note on the narrow input device. The rail at a sign flip is now 0.08 to 0.092 V over the three corners in `follower_track` (schematic), so no delay on the sign path is needed.
