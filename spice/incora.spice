@@ -53,8 +53,8 @@ xdecouple_fol vdda_fol vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28 mf=28
 
 * Bias and supply modulators
 xbias vdda vss ibias pd_a pd_b ifol_i ifol_q bias
-xfollower_i vdda_fol vss mag_i rail_i rail_i mag_ref_i ifol_i pd_a pd_b follower
-xfollower_q vdda_fol vss mag_q rail_q rail_q mag_ref_q ifol_q pd_a pd_b follower
+xfollower_i vdda_fol vss mag_i rail_i rail_i mag_ref_i ifol_i pd_a pd_b cal follower
+xfollower_q vdda_fol vss mag_q rail_q rail_q mag_ref_q ifol_q pd_a pd_b cal follower
 
 * LO buffers, skew code on Q
 xbuffer_ip vdda_lo vss pd_a lo_i_p buf_i_p vss vss vss vss vdda_lo lo_buffer
