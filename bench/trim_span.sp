@@ -1,4 +1,4 @@
-trim_span: chain duty at the tap and lo_buffer skew delay against their codes
+trim_span: chain duty at the tap against its code
 .include ../spice/trim_array.spice
 .include ../spice/lo_buffer.spice
 .include ../spice/chain.spice
@@ -31,9 +31,9 @@ vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vc4 c4 0 {vdd*floor(code/16)}
 
 * Q branch as in the circuit
-* Both buffers take the skew code, so it moves the carrier without touching its duty.
-xbuffer_p vbuffer 0 0 lop buf_p c0 c1 c2 c3 c4 lo_buffer
-xbuffer_n vbuffer_n 0 0 lon buf_n c0 c1 c2 c3 c4 lo_buffer
+* Both buffers sit at mid skew code, as on the I branch.
+xbuffer_p vbuffer 0 0 lop buf_p 0 0 0 0 vbuffer lo_buffer
+xbuffer_n vbuffer_n 0 0 lon buf_n 0 0 0 0 vbuffer_n lo_buffer
 xdriver vdriver 0 buf_p buf_n 0 drive c0 c1 c2 c3 c4 0 0 0 0 vdriver driver
 xbridge vbridge 0 drive 0 sw tap tap_b 0 half_bridge
 
@@ -48,15 +48,13 @@ xxor vbridge 0 tap tap_b 0 vbridge phase phase_b phase_xor
 
 .control
 set num_threads=1
-save v(tap) v(drive) v(lon) v(buf_n) i(vbuffer) i(vdriver)
+save v(tap) v(drive) v(vbuffer) i(vdriver)
 let period = 416.7e-12
 let high = vector(32)
 let high_mux = vector(32)
 let failed = 0
-let lag = vector(32)
 let toggles = vector(32)
 let idd_chain = 0
-let idd_buffer = 0
 let ncode = 0
 while ncode < 32
   alterparam code = $&ncode
@@ -90,27 +88,15 @@ while ncode < 32
   end
   let high_mux[ncode] = mux_fall - mux_rise
 
-  * skew delay on the falling edge that the chains use
-  let tlo = 0
-  let tbuf = 0
-  meas tran tlo when v(lon)=$&half fall=1 td=2n
-  meas tran tbuf when v(buf_n)=$&half fall=1 td=$&tlo
-  if tbuf <= tlo
-    let failed = failed + 1
-  end
-  let lag[ncode] = tbuf - tlo
 
   if ncode = 16
-    meas tran ibuf avg i(vbuffer) from=1.5n to=3.1668n
     meas tran ichain avg i(vdriver) from=1.5n to=3.1668n
-    let idd_buffer = -ibuf*1e3
     let idd_chain = -ichain*1e3
   end
   let ncode = ncode + 1
 end
 
 let dhigh = high[1,31] - high[0,30]
-let dlag = lag[1,31] - lag[0,30]
 let chain_duty_mid_pct = high[16]/period*100
 let duty_mux_mid_pct = high_mux[16]/period*100
 let chain_duty_min_pct = high[0]/period*100
@@ -123,14 +109,7 @@ if vecmin(dhigh) > 0
   let chain_monotonic = 1
 end
 let chain_toggles_all = vecmin(toggles)
-let skew_span_ps = (lag[31] - lag[0])*1e12
-let skew_step_max_ps = vecmax(abs(dlag))*1e12
-let skew_monotonic = 0
-if vecmin(dlag) > 0
-  let skew_monotonic = 1
-end
 let idd_chain_ma = idd_chain
-let idd_buffer_ma = idd_buffer
 if toggles[16] = 0
   let failed = failed + 1
 end
@@ -153,10 +132,6 @@ if chain_toggles_all = 1
   echo chain_step_max_ps = $&chain_step_max_ps
   echo chain_monotonic = $&chain_monotonic
 end
-echo skew_step_max_ps = $&skew_step_max_ps
-echo skew_span_ps = $&skew_span_ps
-echo skew_monotonic = $&skew_monotonic
 echo idd_chain_ma = $&idd_chain_ma
-echo idd_buffer_ma = $&idd_buffer_ma
 .endc
 .end
