@@ -1,5 +1,7 @@
-half bridge under bridge-end loads
+half bridge under bridge-end loads, taps into the detectors and the phase xor
 .include ../spice/half_bridge.spice
+.include ../spice/detector.spice
+.include ../spice/phase_xor.spice
 
 .param rail=0.7
 .param rl=20
@@ -7,41 +9,64 @@ half bridge under bridge-end loads
 .param ls=0.0442n
 .param itest=0
 .param iac=0
+.param igh=0
+.param igl=0
 .param vlo=0
 .param vhi={vdd}
 .param pdn=0
+.param calv=0
 .param freq=2.4e9
+.param per={1/2.4e9}
 
 vdda vdda 0 {vdd}
+vddq vddq 0 {vdd}
 vmux vmux 0 {vdd}
-vpd pd 0 {pdn}
+vpd pd_src 0 {pdn}
+rpd pd_src pd 100
+vcal cal_src 0 {calv}
+rcal cal_src cal 100
 
-* carrier through the mux output model
-vlo lo 0 pulse({vlo} {vhi} 0 25p 25p 183.3p 416.67p)
+* carriers through the mux output model, Q a quarter period late
+vlo lo 0 pulse({vlo} {vhi} 0 25p 25p {per/2-25p} {per})
 rlo lo lo_r 100
 xmn in lo_r 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp in lo_r vmux vmux sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vloq loq 0 pulse(0 {vdd} {per/4} 25p 25p {per/2-25p} {per})
+rloq loq loq_r 100
+xmqn inq loq_r 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqp inq loq_r vmux vmux sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* rail from the follower, stiff source behind 0.5 ohm and its decoupling
+* rail as the follower presents it, its source resistance and its four decoupling units
 vrail rail_src 0 {rail}
-rrail rail_src rail 0.5
-crail rail 0 100p
+rrail rail_src rail 8
+xcd1 rail 0 sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
+xcd2 rail 0 sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
+xcd3 rail 0 sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
+xcd4 rail 0 sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
 
-xdut vdda 0 in rail sw tap tap_b pd half_bridge
+* bridge under test and the Q bridge that feeds the other xor inputs, on its own supply
+xdut vdda 0 in rail sw tap tap_b pd cal half_bridge
+xbridge_q vddq 0 inq railq swq tapq tapq_b pd cal half_bridge
+rrailq railq 0 8
+xcdq railq 0 sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
+cloadq swq ldq 100p
+rloadq ldq 0 20
 
-* tap load, one detector filter input and one xor input
-rtap tap tapf 6k
-ctap tapf 0 2p
-rtapb tap_b tapbf 6k
-ctapb tapbf 0 2p
-ctapx tap 0 10f
-ctapbx tap_b 0 10f
+* taps into the detectors and the phase xor as in the circuit, strobe idle
+xxor vddq 0 tap tap_b tapq tapq_b phase phase_b phase_xor
+xdetector_i vddq 0 tap tap_b 0 decision_i detector
+xdetector_q vddq 0 tapq tapq_b 0 decision_q detector
+xdetector_iq vddq 0 phase phase_b 0 decision_iq detector
 
 * load, series capacitor doubles as the dc block
 cload sw ld1 {cs}
 lload ld1 ld2 {ls}
 rload ld2 0 {rl}
 itest sw 0 dc {itest} ac {iac}
+
+* small-signal probes on the switch gates
+igate_h 0 xdut.gh dc 0 ac {igh}
+igate_l 0 xdut.gl dc 0 ac {igl}
 
 * projection onto the carrier
 bsin psin 0 v=v(sw)*sin(2*pi*freq*time)
@@ -51,6 +76,7 @@ bicos qcos 0 v=i(lload)*cos(2*pi*freq*time)
 
 .control
 set num_threads=1
+save v(vdda) v(rail) v(sw) v(tap) v(tap_b) v(psin) v(pcos) v(qsin) v(qcos) i(vdda) i(vrail) i(lload) v(xdut.gh) v(xdut.gl)
 op
 let vsupply = v(vdda)
 set vddtext = "$&vsupply"
@@ -58,7 +84,7 @@ setplot const
 let f0 = 2.4e9
 let period = 1/f0
 let omega = 2*pi*f0
-let t1 = 10e-9
+let t1 = 8e-9
 let t2 = t1 + 12*period
 let vddv = $vddtext
 let railv = 0
@@ -77,6 +103,10 @@ let source_spread_worst = 0
 let ron_high_worst = 0
 let ron_low_worst = 0
 let idd_full = 0
+let cgate_high_on = 0
+let cgate_high_off = 0
+let cgate_low_on = 0
+let cgate_low_off = 0
 
 foreach railmv 200 500 700
   set railtag = r$railmv
@@ -132,6 +162,7 @@ foreach railmv 200 500 700
     end
     reset
     tran 0.5p $&t2 0 1p
+    unlet vs vc is ic idd
     meas tran vs integ v(psin) from=$&t1 to=$&t2
     meas tran vc integ v(pcos) from=$&t1 to=$&t2
     meas tran is integ v(qsin) from=$&t1 to=$&t2
@@ -193,6 +224,56 @@ foreach railmv 200 500 700
   end
 end
 
+* calibration running, full rail and 20 ohm, taps into the detectors and the xor
+alterparam calv = $&vddv
+reset
+tran 0.5p $&t2 0 1p
+unlet idd_cal tap_rise tapb_fall tap_fall tapb_rise
+meas tran idd_cal avg i(vdda) from=$&t1 to=$&t2
+meas tran tap_rise when v(tap)=$vddtext/2 rise=2 td=$&t1
+meas tran tapb_fall when v(tap_b)=$vddtext/2 fall=2 td=$&t1
+meas tran tap_fall when v(tap)=$vddtext/2 fall=2 td=$&t1
+meas tran tapb_rise when v(tap_b)=$vddtext/2 rise=2 td=$&t1
+let idd_cal_ma = -idd_cal*1000
+let skew_a = (tapb_fall - tap_rise)*1e12
+let skew_b = (tapb_rise - tap_fall)*1e12
+set idd_cal_text = "$&idd_cal_ma"
+set skew_a_text = "$&skew_a"
+set skew_b_text = "$&skew_b"
+alterparam calv = 0
+
+* switch gate capacitance from the admittance of each gate node, switch on and switch off
+alterparam rail = 0.7
+alterparam vlo = 0
+alterparam vhi = 0
+alterparam itest = 10m
+alterparam igh = 1
+reset
+ac lin 1 2.4e9 2.4e9
+let cg = imag(1/v(xdut.gh))/omega*1e12
+set cgh_on_text = "$&cg"
+alterparam igh = 0
+alterparam igl = 1
+reset
+ac lin 1 2.4e9 2.4e9
+let cg = imag(1/v(xdut.gl))/omega*1e12
+set cgl_off_text = "$&cg"
+alterparam vlo = $&vddv
+alterparam vhi = $&vddv
+alterparam itest = -10m
+reset
+ac lin 1 2.4e9 2.4e9
+let cg = imag(1/v(xdut.gl))/omega*1e12
+set cgl_on_text = "$&cg"
+alterparam igl = 0
+alterparam igh = 1
+reset
+ac lin 1 2.4e9 2.4e9
+let cg = imag(1/v(xdut.gh))/omega*1e12
+set cgh_off_text = "$&cg"
+alterparam igh = 0
+alterparam itest = 0
+
 * switch node capacitance, both switches off, from a small-signal run
 alterparam rail = 0.35
 alterparam pdn = $&vddv
@@ -211,6 +292,8 @@ let idd_pd_ua = -i(vdda)*1e6
 set idd_pd_text = "$&idd_pd_ua"
 setplot const
 let csw_pf = $csw_text
+let cgate_on_pf = $cgh_on_text + $cgl_on_text
+let cgate_off_pf = $cgh_off_text + $cgl_off_text
 let spread_ps = spread_worst*1e12
 let source_spread_ps = source_spread_worst*1e12
 echo "phase_spread_ps = $&spread_ps"
@@ -218,7 +301,16 @@ echo "source_phase_spread_ps = $&source_spread_ps"
 echo "ron_high_ohm = $&ron_high_worst"
 echo "ron_low_ohm = $&ron_low_worst"
 echo "csw_pf = $&csw_pf"
+echo "cgate_high_on_pf = $cgh_on_text"
+echo "cgate_high_off_pf = $cgh_off_text"
+echo "cgate_low_on_pf = $cgl_on_text"
+echo "cgate_low_off_pf = $cgl_off_text"
+echo "cgate_on_pf = $&cgate_on_pf"
+echo "cgate_off_pf = $&cgate_off_pf"
 echo "idd_ma = $&idd_full"
+echo "idd_cal_ma = $idd_cal_text"
+echo "tap_skew_rise_ps = $skew_a_text"
+echo "tap_skew_fall_ps = $skew_b_text"
 echo "idd_pd_ua = $idd_pd_text"
 .endc
 

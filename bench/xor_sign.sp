@@ -1,4 +1,5 @@
-phase XOR sign and symmetry
+phase XOR sign and slope, fed from the taps of the I and Q half bridges
+.include ../spice/half_bridge.spice
 .include ../spice/phase_xor.spice
 .include ../spice/detector.spice
 
@@ -8,25 +9,31 @@ phase XOR sign and symmetry
 .param delay_b=0
 
 vdda vdda 0 {vdd}
-vdrv vdrv 0 {vdd}
+vmux vmux 0 {vdd}
+vpd pd 0 0
+vcal cal_src 0 {vdd}
+rcal cal_src cal 100
 
-* I and Q carriers, Q a quarter period late plus skew, each through a tap-sized inverter
+* I and Q carriers through the mux output model, Q a quarter period late plus skew
 vi si 0 pulse(0 {vdd} {delay_a} 25p 25p {per/2-25p} {per})
-vib sib 0 pulse({vdd} 0 {delay_a} 25p 25p {per/2-25p} {per})
 vq sq 0 pulse(0 {vdd} {per/4+skew+delay_b} 25p 25p {per/2-25p} {per})
-vqb sqb 0 pulse({vdd} 0 {per/4+skew+delay_b} 25p 25p {per/2-25p} {per})
 ri si si_r 100
-rib sib sib_r 100
 rq sq sq_r 100
-rqb sqb sqb_r 100
-xian a_b si_r 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xiap a_b si_r vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xibn a sib_r 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xibp a sib_r vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xqan b_b sq_r 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqap b_b sq_r vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xqbn b sqb_r 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqbp b sqb_r vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xian in_i si_r 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xiap in_i si_r vmux vmux sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqan in_q sq_r 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqap in_q sq_r vmux vmux sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* both bridges calibrating with their rails at ground
+xbridge_i vdda 0 in_i rail_i sw_i a a_b pd cal half_bridge
+xbridge_q vdda 0 in_q rail_q sw_q b b_b pd cal half_bridge
+rrail_i rail_i 0 8
+rrail_q rail_q 0 8
+rsw sw_i sw_q 20
+
+* each bridge's own detector on its taps, as in the circuit
+xdet_i vdda 0 a a_b 0 dec_i detector
+xdet_q vdda 0 b b_b 0 dec_q detector
 
 xxor vdda 0 a a_b b b_b x x_b phase_xor
 
@@ -43,18 +50,21 @@ xlp decb dec vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 
 .control
 set num_threads=1
+save v(vdda) v(x) v(x_b) v(dec) v(xxor.xn_i) v(xxor.x_i)
 op
 let vsupply = v(vdda)
 set vdd_text = "$&vsupply"
 
 * decision with Q late by 5 ps, then early by 5 ps
 tran 1p 130n 0 2p
+unlet dec_late
 meas tran dec_late find v(dec) at=128n
 let dec_ratio = dec_late/v(vdda)[0]
 set dec_late_text = "$&dec_ratio"
 alterparam skew = -5p
 reset
 tran 1p 130n 0 2p
+unlet dec_early
 meas tran dec_early find v(dec) at=128n
 let dec_ratio = dec_early/v(vdda)[0]
 set dec_early_text = "$&dec_ratio"
@@ -68,36 +78,66 @@ if $dec_late_text > 0.5
 end
 echo "sign_flips = $&sign_flips"
 
-* high time of x at half supply, exact quadrature, then 10 ps on a alone and on b alone
+* high time of x in one period at half supply, against 10 ps of delay on a alone and on b alone
 alterparam skew = 0
-reset
-tran 0.5p 8n 0 1p
-meas tran x_rise when v(x)=$vdd_text/2 rise=1 td=5n
-meas tran x_fall when v(x)=$vdd_text/2 fall=1 td=$&x_rise
-let high_ref = x_fall - x_rise
-set ref_text = "$&high_ref"
-alterparam delay_a = 10p
-reset
-tran 0.5p 8n 0 1p
-meas tran x_rise when v(x)=$vdd_text/2 rise=1 td=5n
-meas tran x_fall when v(x)=$vdd_text/2 fall=1 td=$&x_rise
-let high_a = x_fall - x_rise
-let change_a = (high_a - $ref_text)*1e12
-set change_a_text = "$&change_a"
-alterparam delay_a = 0
-alterparam delay_b = 10p
-reset
-tran 0.5p 8n 0 1p
-meas tran x_rise when v(x)=$vdd_text/2 rise=1 td=5n
-meas tran x_fall when v(x)=$vdd_text/2 fall=1 td=$&x_rise
-let high_b = x_fall - x_rise
-let change_b = (high_b - $ref_text)*1e12
-let asymmetry = change_b + $change_a_text
-let high_ref_ps = $ref_text*1e12
-echo "high_time_ps = $&high_ref_ps"
-echo "high_time_change_a_ps = $change_a_text"
-echo "high_time_change_b_ps = $&change_b"
-echo "high_time_asymmetry_ps = $&asymmetry"
+setplot const
+let hvec = vector(5)
+let svec = vector(5)
+let k = 0
+foreach step ref a_early a_late b_early b_late
+  strcmp differ $step ref
+  if $differ = 0
+    alterparam delay_a = 0
+    alterparam delay_b = 0
+  end
+  strcmp differ $step a_early
+  if $differ = 0
+    alterparam delay_a = -10p
+    alterparam delay_b = 0
+  end
+  strcmp differ $step a_late
+  if $differ = 0
+    alterparam delay_a = 10p
+    alterparam delay_b = 0
+  end
+  strcmp differ $step b_early
+  if $differ = 0
+    alterparam delay_a = 0
+    alterparam delay_b = -10p
+  end
+  strcmp differ $step b_late
+  if $differ = 0
+    alterparam delay_a = 0
+    alterparam delay_b = 10p
+  end
+  reset
+  tran 0.5p 8n 0 1p
+  unlet r1 f1 r2 f2 xmax xmin
+  meas tran r1 when v(x)=$vdd_text/2 rise=1 td=5n
+  meas tran f1 when v(x)=$vdd_text/2 fall=1 td=$&r1
+  meas tran r2 when v(x)=$vdd_text/2 rise=2 td=5n
+  meas tran f2 when v(x)=$vdd_text/2 fall=2 td=$&r1
+  meas tran xmax max v(x) from=5n to=7n
+  meas tran xmin min v(x) from=5n to=7n
+  let high_ps = (f1 - r1 + f2 - r2)*1e12
+  let swing = (xmax - xmin)/v(vdda)[0]
+  echo "high_time_ps_$step = $&high_ps"
+  echo "swing_$step = $&swing"
+  let hvec[k] = high_ps
+  let svec[k] = swing
+  let k = k + 1
+end
+setplot const
+let slope_a = (hvec[2] - hvec[1])/20
+let slope_b = (hvec[4] - hvec[3])/20
+let slope_asymmetry = slope_a + slope_b
+let swing_worst = vecmin(svec)
+let high_ref = hvec[0]
+echo "high_time_ps = $&high_ref"
+echo "high_time_slope_a = $&slope_a"
+echo "high_time_slope_b = $&slope_b"
+echo "high_time_slope_asymmetry = $&slope_asymmetry"
+echo "x_swing = $&swing_worst"
 .endc
 
 .end

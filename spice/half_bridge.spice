@@ -1,5 +1,5 @@
 * Incora class-D half bridge with pre-driver and timing taps
-.subckt half_bridge vdda vss in rail sw tap tap_b pd
+.subckt half_bridge vdda vss in rail sw tap tap_b pd cal
 
 * input stage, the load the driver mux is sized for
 xin1n a in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -9,48 +9,50 @@ xin1p a in vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* shared stage, fanout 3 into both paths
-xs2n b a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xs2p b a vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* shared stage, about 2.5 into both paths and the tap gate
+xs2n b a vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xs2p b a vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* high-side path, four stages at fanout 2.3 from b
-* nand with pd_b, pd holds hn high
-xh3n1 hn b h3m vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
-xh3n2 h3m pdb vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
-xh3p1 hn b vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
-xh3p2 hn pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xh4n hq hn vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
-* pfet at 0.18 um, off in power-down
-xh4p hq hn vdda vdda sky130_fd_pr__pfet_01v8 w=39 l=0.18 nf=4 ad=8.48 as=8.48 pd=60.24 ps=60.24
-* hp also drives the tg pfet and the tap
-xh5n hp hq vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=4 ad=7.83 as=7.83 pd=55.74 ps=55.74
-xh5p hp hq vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=11.6 as=11.6 pd=82.32 ps=82.32
-* 100/184 into about 0.65 pf of high-side gate
-* The pfet is off in power-down, and at 0.15 um it leaks about 36 nA/um at ff and 85 C.
-* At 0.18 um it leaks about 0.1 nA/um and drives 13 % less, so it is 15 % wider.
-xh6n gh hp vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=17.4 as=17.4 pd=123.5 ps=123.5
-xh6p gh hp vdda vdda sky130_fd_pr__pfet_01v8 w=184 l=0.18 nf=16 ad=30.0 as=30.0 pd=212.2 ps=212.2
+* high-side path, fanout about 3.5
+* nand with pdb, pd holds hn high
+xh3n1 hn b h3m vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xh3n2 h3m pdb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xh3p1 hn b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh3p2 hn pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh4n hq hn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xh4p hq hn vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The gate driver's pfet and nfet have their own pre-drivers. hpa falls through a weak
+* nfet, so the high side turns on late and off at full speed, which sets the non-overlap.
+xh5an hpa hq vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xh5ap hpa hq vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xh5bn hpb hq vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xh5bp hpb hq vdda vdda sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+* 60/90 into about 0.5 pf of high-side gate, pfet at 0.18 um for its leakage in power-down
+xh6n gh hpb vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xh6p gh hpa vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=0.18 nf=6 ad=13.05 as=17.4 pd=91.74 ps=122.32
 
-* low-side path, three stages at fanout 3 from b
+* low-side path, fanout about 4.5
 * nor with pd, pd pulls lc low through a small nfet
-xl3n1 lc b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xl3n1 lc b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xl3n2 lc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl3p1 lc b l3m vdda sky130_fd_pr__pfet_01v8 w=19 l=0.15 nf=2 ad=5.51 as=5.51 pd=39.16 ps=39.16
-xl3p2 l3m pd vdda vdda sky130_fd_pr__pfet_01v8 w=19 l=0.15 nf=2 ad=5.51 as=5.51 pd=39.16 ps=39.16
-xl4n ld lc vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xl4p ld lc vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
-* 50/116 into about 0.45 pf of low-side gate, pfet wide for a fast turn-on
-* pfet at 0.18 um for its leakage in power-down, as in the high side
-xl5n gl ld vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
-xl5p gl ld vdda vdda sky130_fd_pr__pfet_01v8 w=116 l=0.18 nf=10 ad=20.2 as=20.2 pd=142.7 ps=142.7
+xl3p1 lc b l3m vdda sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xl3p2 l3m pd vdda vdda sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* split as in the high side, lda falls through a weaker nfet to delay the turn-on
+xl4an lda lc vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xl4ap lda lc vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xl4bn ldb lc vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xl4bp ldb lc vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* 44/72 into about 0.45 pf of low-side gate, the nfet holds gl down while sw rises
+xl5n gl ldb vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+xl5p gl lda vdda vdda sky130_fd_pr__pfet_01v8 w=72 l=0.18 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32
 
 * switches
-* lvt for overdrive at a 0.7 v rail, 3.3 ohm
-xhs rail gh sw vss sky130_fd_pr__nfet_01v8_lvt w=450 l=0.15 nf=45 ad=66.7 as=66.7 pd=473.3 ps=473.3
+* lvt for overdrive at a 0.7 v rail, about 2.8 ohm, source fingers inside to keep sw small
+xhs rail gh sw vss sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 nf=48 ad=72.5 as=69.6 pd=514.5 ps=493.92
 * tg pfet at minimum size, barely on below a 0.7 v rail
-xhsp sw hp rail vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4 ohm at full gate drive
-xls sw gl vss vss sky130_fd_pr__nfet_01v8 w=330 l=0.15 nf=33 ad=49.3 as=49.3 pd=349.9 ps=349.9
+xhsp sw hpa rail vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* about 2.2 ohm at full gate drive, drain fingers inside
+xls sw gl vss vss sky130_fd_pr__nfet_01v8 w=340 l=0.15 nf=34 ad=49.3 as=52.2 pd=349.86 ps=370.44
 
 * wire load estimate
 cwsw sw vss 60f
@@ -58,15 +60,32 @@ cwgh gh vss 40f
 cwgl gl vss 30f
 cwrail rail vss 20f
 
-* timing taps, 2/4 for a detector filter and two xor inputs each
-xt1n tap hp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1p tap hp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xt2n tap_b gh vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt2p tap_b gh vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* weak cross-coupled pair pulls tap and tap_b into line, since they leave the chain one stage apart
-xt3n tap tap_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xt3p tap tap_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xt4n tap_b tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xt4p tap_b tap vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* timing taps
+* The taps are taken at b, the last node that both switch paths share, and toggle only
+* while cal is high and pd is low. Parked, tap sits low and tap_b high.
+xt1n1 ts b t1m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1n2 t1m cal t2m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1n3 t2m pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1p1 ts b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1p2 ts cal vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1p3 ts pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* complement split
+* tm comes through one inverter and tm_b through a transmission gate of about the same delay,
+* and the cross-coupled pair at about a fifth of their strength pulls the two crossings together.
+xt2n tm ts vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2p tm ts vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt3n tm_b vdda ts vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt3p tm_b vss ts vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt4n tm tm_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt4p tm tm_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt5n tm_b tm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt5p tm_b tm vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* tap drivers, 2/4 for one detector input and one xor input each
+xt6n tap tm_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt6p tap tm_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt7n tap_b tm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt7p tap_b tm vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends half_bridge
