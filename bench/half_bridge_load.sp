@@ -74,9 +74,15 @@ bcos pcos 0 v=v(sw)*cos(2*pi*freq*time)
 bisin qsin 0 v=i(lload)*sin(2*pi*freq*time)
 bicos qcos 0 v=i(lload)*cos(2*pi*freq*time)
 
+* switch gate drive against each switch's source, and tap levels against half supply
+bgsh vgsh 0 v=v(xdut.gh)-v(sw)
+btaph taph 0 v=v(tap) > {vdd/2} ? 1 : 0
+btapbh tapbh 0 v=v(tap_b) > {vdd/2} ? 1 : 0
+brailp prail 0 v=-i(vrail)*v(rail_src)
+
 .control
 set num_threads=1
-save v(vdda) v(rail) v(sw) v(tap) v(tap_b) v(psin) v(pcos) v(qsin) v(qcos) i(vdda) i(vrail) i(lload) v(xdut.gh) v(xdut.gl)
+save v(vdda) v(rail) v(sw) v(tap) v(tap_b) v(psin) v(pcos) v(qsin) v(qcos) i(vdda) i(vrail) i(lload) v(xdut.gh) v(xdut.gl) v(vgsh) v(taph) v(tapbh) v(prail)
 op
 let vsupply = v(vdda)
 set vddtext = "$&vsupply"
@@ -103,6 +109,11 @@ let source_spread_worst = 0
 let ron_high_worst = 0
 let ron_low_worst = 0
 let idd_full = 0
+let pout_mw = 0
+let prail_mw = 0
+let dead_rise_ps = 0
+let dead_fall_ps = 0
+let rl_now = 20
 let cgate_high_on = 0
 let cgate_high_off = 0
 let cgate_low_on = 0
@@ -147,27 +158,51 @@ foreach railmv 200 500 700
       alterparam rl = 10
       alterparam cs = 6.631p
       alterparam ls = 1p
+      let rl_now = 10
     end
     strcmp differ $loadtag _ind
     if $differ = 0
       alterparam rl = 10
       alterparam cs = 100p
       alterparam ls = 0.7074n
+      let rl_now = 10
     end
     strcmp differ $loadtag _res
     if $differ = 0
       alterparam rl = 20
       alterparam cs = 100p
       alterparam ls = 0.0442n
+      let rl_now = 20
     end
     reset
     tran 0.5p $&t2 0 1p
-    unlet vs vc is ic idd
+    unlet vs vc is ic idd prail_avg
     meas tran vs integ v(psin) from=$&t1 to=$&t2
     meas tran vc integ v(pcos) from=$&t1 to=$&t2
     meas tran is integ v(qsin) from=$&t1 to=$&t2
     meas tran ic integ v(qcos) from=$&t1 to=$&t2
     meas tran idd avg i(vdda) from=$&t1 to=$&t2
+    meas tran prail_avg avg v(prail) from=$&t1 to=$&t2
+
+* dead time of each edge at 0.4 V of gate drive, negative for an overlap
+* The high side counts as off only once gh is below 0.4 V against ground, because the low
+* side pulls sw to ground and the high side would conduct again as a follower.
+    unlet ton_h toff_l ton_l toff_h
+    meas tran ton_h when v(vgsh)=0.4 rise=1 td=$&t1
+    let tback = ton_h - period/2
+    meas tran toff_l when v(xdut.gl)=0.4 fall=1 td=$&tback
+    meas tran ton_l when v(xdut.gl)=0.4 rise=1 td=$&t1
+    let tback = ton_l - period/2
+    meas tran toff_h when v(xdut.gh)=0.4 fall=1 td=$&tback
+    let dead_rise_ps = (ton_h - toff_l)*1e12
+    let dead_fall_ps = (ton_l - toff_h)*1e12
+    let amp = 2*sqrt(is^2 + ic^2)/(t2 - t1)
+    let pout_mw = 0.5*amp^2*rl_now*1000
+    let prail_mw = prail_avg*1000
+    echo "dead_rise_ps_$railtag$loadtag = $&dead_rise_ps"
+    echo "dead_fall_ps_$railtag$loadtag = $&dead_fall_ps"
+    echo "pout_mw_$railtag$loadtag = $&pout_mw"
+    echo "prail_mw_$railtag$loadtag = $&prail_mw"
 
     let vph = vs + j(vc)
     let iph = is + j(ic)
@@ -200,6 +235,8 @@ foreach railmv 200 500 700
   end
 
 * largest difference between loads at this rail
+  let rail_spread = 0
+  let rail_source_spread = 0
   let ia = 0
   while ia < 3
     let ib = 0
@@ -208,12 +245,18 @@ foreach railmv 200 500 700
       if dc > period/2
         let dc = period - dc
       end
+      if dc > rail_spread
+        let rail_spread = dc
+      end
       if dc > spread_worst
         let spread_worst = dc
       end
       let ds = abs(source[ia] - source[ib])
       if ds > period/2
         let ds = period - ds
+      end
+      if ds > rail_source_spread
+        let rail_source_spread = ds
       end
       if ds > source_spread_worst
         let source_spread_worst = ds
@@ -222,24 +265,56 @@ foreach railmv 200 500 700
     end
     let ia = ia + 1
   end
+  let rail_spread_ps = rail_spread*1e12
+  let rail_source_spread_ps = rail_source_spread*1e12
+  echo "phase_spread_ps_$railtag = $&rail_spread_ps"
+  echo "source_phase_spread_ps_$railtag = $&rail_source_spread_ps"
 end
 
 * calibration running, full rail and 20 ohm, taps into the detectors and the xor
 alterparam calv = $&vddv
 reset
 tran 0.5p $&t2 0 1p
-unlet idd_cal tap_rise tapb_fall tap_fall tapb_rise
+unlet idd_cal tap_max tap_min tapb_max tapb_min tap_rise tapb_fall tap_fall tapb_rise duty_tap duty_tapb
 meas tran idd_cal avg i(vdda) from=$&t1 to=$&t2
+meas tran tap_max max v(tap) from=$&t1 to=$&t2
+meas tran tap_min min v(tap) from=$&t1 to=$&t2
+meas tran tapb_max max v(tap_b) from=$&t1 to=$&t2
+meas tran tapb_min min v(tap_b) from=$&t1 to=$&t2
+let taps_toggle = 0
+if tap_max - tap_min > vddv/2
+  if tapb_max - tapb_min > vddv/2
+    let taps_toggle = 1
+  end
+end
+set toggle_text = "$&taps_toggle"
+
+* these measures fail, and the run with them, when the taps do not cross half supply
 meas tran tap_rise when v(tap)=$vddtext/2 rise=2 td=$&t1
-meas tran tapb_fall when v(tap_b)=$vddtext/2 fall=2 td=$&t1
-meas tran tap_fall when v(tap)=$vddtext/2 fall=2 td=$&t1
-meas tran tapb_rise when v(tap_b)=$vddtext/2 rise=2 td=$&t1
+let tback = tap_rise - period/2
+meas tran tapb_fall when v(tap_b)=$vddtext/2 fall=1 td=$&tback
+meas tran tap_fall when v(tap)=$vddtext/2 fall=1 td=$&tap_rise
+let tback = tap_fall - period/2
+meas tran tapb_rise when v(tap_b)=$vddtext/2 rise=1 td=$&tback
+meas tran duty_tap avg v(taph) from=$&t1 to=$&t2
+meas tran duty_tapb avg v(tapbh) from=$&t1 to=$&t2
 let idd_cal_ma = -idd_cal*1000
 let skew_a = (tapb_fall - tap_rise)*1e12
 let skew_b = (tapb_rise - tap_fall)*1e12
+let skew_worst = abs(skew_a)
+if abs(skew_b) > skew_worst
+  let skew_worst = abs(skew_b)
+end
+let duty_error = (duty_tap + duty_tapb - 1)*100
+let duty_tap_pct = duty_tap*100
+let duty_tapb_pct = duty_tapb*100
 set idd_cal_text = "$&idd_cal_ma"
 set skew_a_text = "$&skew_a"
 set skew_b_text = "$&skew_b"
+set skew_text = "$&skew_worst"
+set duty_error_text = "$&duty_error"
+set duty_tap_text = "$&duty_tap_pct"
+set duty_tapb_text = "$&duty_tapb_pct"
 alterparam calv = 0
 
 * switch gate capacitance from the admittance of each gate node, switch on and switch off
@@ -294,6 +369,10 @@ setplot const
 let csw_pf = $csw_text
 let cgate_on_pf = $cgh_on_text + $cgl_on_text
 let cgate_off_pf = $cgh_off_text + $cgl_off_text
+let cgate_pf = cgate_on_pf
+if cgate_off_pf > cgate_pf
+  let cgate_pf = cgate_off_pf
+end
 let spread_ps = spread_worst*1e12
 let source_spread_ps = source_spread_worst*1e12
 echo "phase_spread_ps = $&spread_ps"
@@ -307,10 +386,20 @@ echo "cgate_low_on_pf = $cgl_on_text"
 echo "cgate_low_off_pf = $cgl_off_text"
 echo "cgate_on_pf = $&cgate_on_pf"
 echo "cgate_off_pf = $&cgate_off_pf"
+echo "cgate_pf = $&cgate_pf"
 echo "idd_ma = $&idd_full"
+echo "pout_mw = $&pout_mw"
+echo "prail_mw = $&prail_mw"
+echo "dead_rise_ps = $&dead_rise_ps"
+echo "dead_fall_ps = $&dead_fall_ps"
 echo "idd_cal_ma = $idd_cal_text"
+echo "taps_toggle = $toggle_text"
 echo "tap_skew_rise_ps = $skew_a_text"
 echo "tap_skew_fall_ps = $skew_b_text"
+echo "tap_skew_ps = $skew_text"
+echo "tap_duty_pct = $duty_tap_text"
+echo "tap_b_duty_pct = $duty_tapb_text"
+echo "tap_duty_error_pct = $duty_error_text"
 echo "idd_pd_ua = $idd_pd_text"
 .endc
 

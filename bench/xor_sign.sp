@@ -134,10 +134,10 @@ let slope_asymmetry = slope_a + slope_b
 let swing_worst = vecmin(svec)
 let high_ref = hvec[0]
 echo "high_time_ps = $&high_ref"
-echo "high_time_slope_a = $&slope_a"
-echo "high_time_slope_b = $&slope_b"
+echo "xor_slope_a = $&slope_a"
+echo "xor_slope_b = $&slope_b"
 echo "high_time_slope_asymmetry = $&slope_asymmetry"
-echo "x_swing = $&swing_worst"
+echo "xor_swing = $&swing_worst"
 .endc
 
 .end
