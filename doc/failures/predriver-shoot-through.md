@@ -4,6 +4,10 @@ The previous pre-driver drove both switch gates with full inverters at a fanout 
 
 Each final gate driver now has its pfet and its nfet on separate pre-driver nodes. The node that turns the pfet on falls through a weak nfet, so each switch turns on late and turns off at full speed. In the same run at tt the load took 2.89 mW out of 3.54 mW from the rail at 7.3 mA on `vdda`.
 
-The non-overlap set this way still follows the corner. At ss, -40 C the weak pull-downs leave the low-side gate high for only 36 % of the period (sw fundamental 0.30 V against 0.43 V ideal), and at ff, 85 C the gates overlap again and the rail efficiency falls to 0.65. A non-overlap that senses the opposite gate would hold at every corner and is the open fix.
+The non-overlap set this way still follows the corner. At ss, -40 C the weak pull-downs leave the low-side gate high for only 36 % of the period (sw fundamental 0.30 V against 0.43 V ideal), and at ff, 85 C the gates overlap again and the rail efficiency falls to 0.65.
 
 The late turn-on also costs switch-node timing. In bench half_bridge_load at tt (schematic, 8 ohm and four decoupling units on the rail) the fundamental at the switch node moved 57.6 ps between the 10 - j10, 10 + j10 and 20 ohm loads, and the fitted source crossing moved 6.7 ps, against 21.6 ps and 0.07 ps for the previous pre-driver under the lighter rail of its older bench. The load current, not the switches, moves the switch node during the dead time, so hard and soft commutation differ by about the dead time. The same run drew 7.33 mA on `vdda` with the taps parked, with 2.65 ohm high side and 2.26 ohm low side.
+
+Bench half_bridge_load now prints the dead time of each edge at 0.4 V of gate drive, with the high-side gate taken against ground on its falling edge, because the high side conducts again as a follower once the low side pulls the switch node down. With the 20 ohm load and a 0.7 V rail (schematic) the edge where the switch node rises has 32 ps of dead time at tt, 66 ps at ss and 20 ps at ff. At the edge where it falls the low-side gate passes 0.4 V while the high-side gate is still above it, by 59 ps at tt, 50 ps at ss and 65 ps at ff. The load took 2.84 mW at the fundamental out of 4.22 mW from the rail at tt, 2.06 mW out of 2.75 mW at ss and 3.01 mW out of 5.68 mW at ff.
+
+A non-overlap that senses the opposite gate was tried and does not fit the 2.4 GHz half period at ss (see the note on sensed non-overlap), so this pre-driver stays for now.
