@@ -4,7 +4,8 @@
 * xor core
 * Two transmission-gate muxes in parallel, one selected by a and one by b. They always agree,
 * so they never fight, and each input drives the same gates and the same pass sources. The
-* taps drive the core node directly, which keeps a 104 ps pulse at full swing at ss.
+* taps charge the core node directly through one gate, which a static core's stacks could not
+* do within a 104 ps pulse.
 xo1n x_i a b_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xo1p x_i a_b b_b vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xo2n x_i a_b b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
