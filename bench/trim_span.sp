@@ -35,7 +35,7 @@ vc4 c4 0 {vdd*floor(code/16)}
 xbuffer_p vbuffer 0 0 lop buf_p 0 0 0 0 vbuffer lo_buffer
 xbuffer_n vbuffer_n 0 0 lon buf_n 0 0 0 0 vbuffer_n lo_buffer
 xdriver vdriver 0 buf_p buf_n 0 drive c0 c1 c2 c3 c4 0 0 0 0 vdriver driver
-xbridge vbridge 0 drive 0 sw tap tap_b 0 half_bridge
+xbridge vbridge 0 drive 0 sw tap tap_b 0 vbridge half_bridge
 
 * bridge end, rail held at ground as in calibration
 cload sw load 100p

@@ -64,11 +64,11 @@ xbuffer_qn vdda_lo vss pd_a lo_q_n buf_q_n trim_code10 trim_code11 trim_code12 t
 
 * I branch (drawn core) and Q branch
 * Codes: I+ [4:0], Q+ [9:5], skew [14:10], I- [19:15], Q- [24:20]
-xcore_i vdda vdda_drv vss buf_i_p buf_i_n neg_i rail_i sw_i tap_i tap_i_b pd_a
+xcore_i vdda vdda_drv vss buf_i_p buf_i_n neg_i rail_i sw_i tap_i tap_i_b pd_a cal
 + trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code15 trim_code16 trim_code17 trim_code18 trim_code19 core_i
 xdriver_q vdda_drv vss buf_q_p buf_q_n neg_q drive_q
 + trim_code5 trim_code6 trim_code7 trim_code8 trim_code9 trim_code20 trim_code21 trim_code22 trim_code23 trim_code24 driver
-xbridge_q vdda vss drive_q rail_q sw_q tap_q tap_q_b pd_a half_bridge
+xbridge_q vdda vss drive_q rail_q sw_q tap_q tap_q_b pd_a cal half_bridge
 
 * Load network
 xmatch sw_i sw_q rf_p rf_n vss output_match
