@@ -28,7 +28,7 @@ xh5p hp hq vdda vdda sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=4 ad=8.1 as=8.1 pd=5
 * 100/92 into about 0.65 pf of high-side gate
 * The pfet is half the width that would balance the nfet, so the switch turns on more
 * slowly than it turns off and the two switches overlap far less at each edge. At full
-* width the overlap was 36 to 45 ps and took a third of the rail power (half_bridge_load).
+* width the overlap was 36 to 45 ps and cost about 30 % more rail power (half_bridge_load).
 * The pfet is off in power-down, at 0.18 um for its leakage there.
 xh6n gh hp vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=17.4 as=17.4 pd=123.5 ps=123.5
 xh6p gh hp vdda vdda sky130_fd_pr__pfet_01v8 w=92 l=0.18 nf=8 ad=15.0 as=15.0 pd=106.1 ps=106.1

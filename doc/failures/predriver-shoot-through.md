@@ -1,8 +1,8 @@
 # Switch gates overlapping in the pre-driver
 
-The previous pre-driver drove both switch gates with full inverters at a fanout of 1.7 to 3. Its edges were fast, but the two gates still crossed near 0.9 V, so both switches conducted for about 40 ps at each edge. In a single-bridge transient at tt with a 0.7 V rail and a 20 ohm load, the load took 3.18 mW at the fundamental out of 4.86 mW from the rail, and the bridge drew 10.8 mA on `vdda` with its taps parked. Simply scaling the final inverters down to save current made the edges slower and the overlap worse.
+The first cut's pre-driver drove both switch gates with full inverters at a fanout of 1.7 to 3. Its edges were fast, but the two gates still crossed near 0.9 V, so both switches conducted for about 40 ps at each edge. In a single-bridge transient at tt with a 0.7 V rail and a 20 ohm load, the load took 3.18 mW at the fundamental out of 4.86 mW from the rail, and the bridge drew 10.8 mA on `vdda` with its taps parked. Simply scaling the final inverters down to save current made the edges slower and the overlap worse.
 
-Each final gate driver now has its pfet and its nfet on separate pre-driver nodes. The node that turns the pfet on falls through a weak nfet, so each switch turns on late and turns off at full speed. In the same run at tt the load took 2.89 mW out of 3.54 mW from the rail at 7.3 mA on `vdda`.
+We then gave each final gate driver its pfet and its nfet on separate pre-driver nodes. The node that turns the pfet on falls through a weak nfet, so each switch turns on late and turns off at full speed. In the same run at tt the load took 2.89 mW out of 3.54 mW from the rail at 7.3 mA on `vdda`.
 
 The non-overlap set this way still follows the corner. At ss, -40 C the weak pull-downs leave the low-side gate high for only 36 % of the period (sw fundamental 0.30 V against 0.43 V ideal), and at ff, 85 C the gates overlap again and the rail efficiency falls to 0.65.
 
@@ -10,4 +10,12 @@ The late turn-on also costs switch-node timing. In bench half_bridge_load at tt 
 
 Bench half_bridge_load now prints the dead time of each edge at 0.4 V of gate drive, with the high-side gate taken against ground on its falling edge, because the high side conducts again as a follower once the low side pulls the switch node down. With the 20 ohm load and a 0.7 V rail (schematic) the edge where the switch node rises has 32 ps of dead time at tt, 66 ps at ss and 20 ps at ff. At the edge where it falls the low-side gate passes 0.4 V while the high-side gate is still above it, by 59 ps at tt, 50 ps at ss and 65 ps at ff. The load took 2.84 mW at the fundamental out of 4.22 mW from the rail at tt, 2.06 mW out of 2.75 mW at ss and 3.01 mW out of 5.68 mW at ff.
 
-A non-overlap that senses the opposite gate was tried and does not fit the 2.4 GHz half period at ss (see the note on sensed non-overlap), so this pre-driver stays for now.
+A non-overlap that senses the opposite gate was tried and does not fit the 2.4 GHz half period at ss (see the note on sensed non-overlap).
+
+## In the whole circuit
+
+The split-gate pre-driver did worse in place than in the block bench. In the whole-circuit envelope run at tt (schematic, mid codes, the chains' 44 % duty at the mux) the output fell from 3.78 dBm to 0.24 dBm and the efficiency from 2.72 % to 1.52 %, with an untrimmed ripple of 3.6 dB. At ff the output was 1.71 dBm and the efficiency 1.79 %. The late turn-on of the high side cut the short pulses that the chain delivers further still, and the shared stage had been shrunk to 2.5/5 um for current.
+
+## Fix
+
+The first cut's pre-driver is back, with its final pfets at half the width that balances the nfets (92 um on the high side, 58 um on the low side) and the stages before them scaled to their smaller load. Each switch now turns on more slowly than the other turns off. In half_bridge_load at tt with a 0.7 V rail and 20 ohm, the first cut took 5.71 mW from the rail for 3.13 mW at the fundamental, with the gates overlapping by 37 ps and 45 ps at the two edges and 10.3 mA on `vdda`. The halved pfets take 4.03 mW for 2.96 mW, with 7 ps and 25 ps of overlap and 8.4 mA on `vdda`. Quartering the low-side pfet instead cut the output to 2.71 mW. The taps of the split-gate version, gated at `b`, were kept. The remaining overlap at the falling edge of the switch node and the source-crossing spread of about 4 ps stay open.
