@@ -14,7 +14,7 @@ A non-overlap that senses the opposite gate was tried and does not fit the 2.4 G
 
 ## In the whole circuit
 
-The split-gate pre-driver did worse in place than in the block bench. In the whole-circuit envelope run at tt (schematic, mid codes, the chains' 44 % duty at the mux) the output fell from 3.78 dBm to 0.24 dBm and the efficiency from 2.72 % to 1.52 %, with an untrimmed ripple of 3.6 dB. At ff the output was 1.71 dBm and the efficiency 1.79 %. The late turn-on of the high side cut the short pulses that the chain delivers further still, and the shared stage had been shrunk to 2.5/5 um for current.
+The split-gate pre-driver did worse in place than in the block bench. In the whole-circuit envelope run at tt (schematic, mid codes, the chains' 44 % duty at the mux) the output fell from 3.78 dBm to 0.24 dBm and the efficiency from 2.72 % to 1.52 %, with an untrimmed ripple of 3.6 dB. At ff the output was 1.71 dBm and the efficiency 1.79 %. The causes were not separated. Its late high-side turn-on shortens the chain's already short pulses further, and its shared stage had been shrunk to 2.5/5 um for current.
 
 ## Fix
 
