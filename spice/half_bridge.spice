@@ -13,38 +13,36 @@ xpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xs2n b a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs2p b a vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* high-side path, four stages from b
+* high-side path, four stages at fanout 2.3 from b
 * nand with pd_b, pd holds hn high
 xh3n1 hn b h3m vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xh3n2 h3m pdb vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xh3p1 hn b vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xh3p2 hn pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xh4n hq hn vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=2 ad=3.77 as=3.77 pd=27.16 ps=27.16
+xh4n hq hn vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
 * pfet at 0.18 um, off in power-down
-xh4p hq hn vdda vdda sky130_fd_pr__pfet_01v8 w=28 l=0.18 nf=3 ad=6.1 as=6.1 pd=43.4 ps=43.4
+xh4p hq hn vdda vdda sky130_fd_pr__pfet_01v8 w=39 l=0.18 nf=4 ad=8.48 as=8.48 pd=60.24 ps=60.24
 * hp also drives the tg pfet
-xh5n hp hq vss vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=3 ad=5.65 as=5.65 pd=40.2 ps=40.2
-xh5p hp hq vdda vdda sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=4 ad=8.1 as=8.1 pd=57.6 ps=57.6
-* 100/92 into about 0.65 pf of high-side gate
-* The pfet is half the width that would balance the nfet, so the switch turns on more
-* slowly than it turns off and the two switches overlap far less at each edge. At full
-* width the overlap was 36 to 45 ps and cost about 30 % more rail power (half_bridge_load).
-* The pfet is off in power-down, at 0.18 um for its leakage there.
+xh5n hp hq vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=4 ad=7.83 as=7.83 pd=55.74 ps=55.74
+xh5p hp hq vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=11.6 as=11.6 pd=82.32 ps=82.32
+* 100/184 into about 0.65 pf of high-side gate
+* The pfet is off in power-down, and at 0.15 um it leaks about 36 nA/um at ff and 85 C.
+* At 0.18 um it leaks about 0.1 nA/um and drives 13 % less, so it is 15 % wider.
 xh6n gh hp vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=17.4 as=17.4 pd=123.5 ps=123.5
-xh6p gh hp vdda vdda sky130_fd_pr__pfet_01v8 w=92 l=0.18 nf=8 ad=15.0 as=15.0 pd=106.1 ps=106.1
+xh6p gh hp vdda vdda sky130_fd_pr__pfet_01v8 w=184 l=0.18 nf=16 ad=30.0 as=30.0 pd=212.2 ps=212.2
 
-* low-side path, three stages from b
+* low-side path, three stages at fanout 3 from b
 * nor with pd, pd pulls lc low through a small nfet
 xl3n1 lc b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xl3n2 lc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl3p1 lc b l3m vdda sky130_fd_pr__pfet_01v8 w=19 l=0.15 nf=2 ad=5.51 as=5.51 pd=39.16 ps=39.16
 xl3p2 l3m pd vdda vdda sky130_fd_pr__pfet_01v8 w=19 l=0.15 nf=2 ad=5.51 as=5.51 pd=39.16 ps=39.16
-xl4n ld lc vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xl4p ld lc vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-* 50/58 into about 0.45 pf of low-side gate, the pfet halved as in the high side
-* pfet at 0.18 um for its leakage in power-down
+xl4n ld lc vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xl4p ld lc vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* 50/116 into about 0.45 pf of low-side gate, pfet wide for a fast turn-on
+* pfet at 0.18 um for its leakage in power-down, as in the high side
 xl5n gl ld vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
-xl5p gl ld vdda vdda sky130_fd_pr__pfet_01v8 w=58 l=0.18 nf=5 ad=10.1 as=10.1 pd=71.4 ps=71.4
+xl5p gl ld vdda vdda sky130_fd_pr__pfet_01v8 w=116 l=0.18 nf=10 ad=20.2 as=20.2 pd=142.7 ps=142.7
 
 * switches
 * lvt for overdrive at a 0.7 v rail, 3.3 ohm

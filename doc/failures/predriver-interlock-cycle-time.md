@@ -16,4 +16,4 @@ At ss, -40 C, 1.71 V the high-side gate peaked at 0.9 V. The high side can turn 
 
 ## Status
 
-The design went back to the first cut's pre-driver with halved final pfets (see the note on switch gates overlapping). A sensed non-overlap needs a faster loop than three loaded stages at 2.4 GHz. Options are fewer, smaller final stages with a smaller high-side switch, which costs switch resistance, or a bootstrapped high side whose gate swing is set by the rail rather than by `vdda`.
+The design went back to the first cut's pre-driver (see the note on switch gates overlapping). A sensed non-overlap needs a faster loop than three loaded stages at 2.4 GHz. Options are fewer, smaller final stages with a smaller high-side switch, which costs switch resistance, or a bootstrapped high side whose gate swing is set by the rail rather than by `vdda`.

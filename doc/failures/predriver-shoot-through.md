@@ -16,6 +16,10 @@ A non-overlap that senses the opposite gate was tried and does not fit the 2.4 G
 
 The split-gate pre-driver did worse in place than in the block bench. In the whole-circuit envelope run at tt (schematic, mid codes, the chains' 44 % duty at the mux) the output fell from 3.78 dBm to 0.24 dBm and the efficiency from 2.72 % to 1.52 %, with an untrimmed ripple of 3.6 dB. At ff the output was 1.71 dBm and the efficiency 1.79 %. The causes were not separated. Its late high-side turn-on shortens the chain's already short pulses further, and its shared stage had been shrunk to 2.5/5 um for current.
 
-## Fix
+## Halved final pfets
 
-The first cut's pre-driver is back, with its final pfets at half the width that balances the nfets (92 um on the high side, 58 um on the low side) and the stages before them scaled to their smaller load. Each switch now turns on more slowly than the other turns off. In half_bridge_load at tt with a 0.7 V rail and 20 ohm, the first cut took 5.71 mW from the rail for 3.13 mW at the fundamental, with the gates overlapping by 37 ps and 45 ps at the two edges and 10.3 mA on `vdda`. The halved pfets take 4.03 mW for 2.96 mW, with 7 ps and 25 ps of overlap and 8.4 mA on `vdda`. Quartering the low-side pfet instead cut the output to 2.71 mW. The taps of the split-gate version, gated at `b`, were kept. The remaining overlap at the falling edge of the switch node and the source-crossing spread of about 4 ps stay open.
+We then went back to the first cut's pre-driver and halved its final pfets (92 um on the high side, 58 um on the low side), with the stages before them scaled to their smaller load, so that each switch turns on more slowly than the other turns off. In half_bridge_load at tt with a 0.7 V rail and 20 ohm, the first cut took 5.71 mW from the rail for 3.13 mW at the fundamental, with the gates overlapping by 37 ps and 45 ps at the two edges and 10.3 mA on `vdda`. The halved pfets took 4.03 mW for 2.96 mW, with 7 ps and 25 ps of overlap and 8.4 mA on `vdda`. In the whole circuit it did worse again. The envelope run (schematic, mid codes) gave 1.99 dBm and 2.15 % at tt, -0.91 dBm and 1.32 % at ss, and 2.85 dBm and 2.29 % at ff, where the first cut's pre-driver with the same gated taps and follower gave 3.76 dBm and 2.78 % at tt. The block bench drives the bridge with a 50 % carrier, while in the circuit the chains deliver about 44 % at mid code, and a slower turn-on takes a larger share of a shorter pulse.
+
+## Status
+
+The first cut's pre-driver stays, with the taps of the split-gate version gated at `b`. Its overlap and the rail power it costs stay open. A block bench for the pre-driver needs the chain's real duty at its input before it can judge a non-overlap scheme.
