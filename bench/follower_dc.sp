@@ -77,6 +77,19 @@ foreach value 0 0.1 0.35 0.7
     echo "overhead_ma_full = $&overhead"
   end
 end
+* full-scale magnitude, the input that gives a 0.7 V rail, found in three steps
+let fullscale = $mref + 0.7 + 0.7 - $rail7
+set fulllevel = "$&fullscale"
+repeat 3
+  alter vmagsrc dc = $fulllevel
+  op
+  let fullscale = $fulllevel + 0.7 - v(rail)
+  set fulllevel = "$&fullscale"
+end
+let headroom = $vddv - $fulllevel
+echo "mag_full_scale_v = $fulllevel"
+echo "mag_headroom_v = $&headroom"
+
 * zero reference, the magnitude at a zero rail extrapolated from 20 and 50 mV
 let refq = v(mag_ref_q)
 set mrefq = "$&refq"

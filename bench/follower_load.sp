@@ -60,7 +60,7 @@ xbuffer_qp vdda 0 pd lo_q_p buf_q_p code_low code_low code_low code_low code_hig
 xbuffer_qn vdda 0 pd lo_q_n buf_q_n code_low code_low code_low code_low code_high lo_buffer
 
 * I and Q branches at mid code
-xcore_i vdda 0 buf_i_p buf_i_n neg_i rail_i sw_i tap_i tap_i_b pd
+xcore_i vdda vdda 0 buf_i_p buf_i_n neg_i rail_i sw_i tap_i tap_i_b pd
 + code_low code_low code_low code_low code_high code_low code_low code_low code_low code_high core_i
 xdriver_q vdda 0 buf_q_p buf_q_n neg_q drive_q
 + code_low code_low code_low code_low code_high code_low code_low code_low code_low code_high driver

@@ -19,8 +19,11 @@ rdac_i mag_ref_i dac_ref_i 10k
 cdac_i dac_ref_i 0 1p
 rdac_q mag_ref_q dac_ref_q 10k
 cdac_q dac_ref_q 0 1p
-bmag_i mag_i_source 0 v = v(dac_ref_i) + 0.7*abs(cos(2*pi*10e6*time))
-bmag_q mag_q_source 0 v = v(dac_ref_q) + 0.7*abs(sin(2*pi*10e6*time))
+* The message starts at 10 ns. Before it, I sits at full scale and Q at zero, so the Q
+* rail leaves zero only after a dwell there, as in the whole circuit.
+.param start=10n
+bmag_i mag_i_source 0 v = v(dac_ref_i) + 0.7*abs(cos(2*pi*10e6*max(0, time - start)))
+bmag_q mag_q_source 0 v = v(dac_ref_q) + 0.7*abs(sin(2*pi*10e6*max(0, time - start)))
 rmag_i mag_i_source mag_i 500
 rmag_q mag_q_source mag_q 500
 
@@ -35,20 +38,20 @@ bload_q rail_q 0 i = 2*v(phase_q)*(v(rail_q)*(18.5m - 10.6m*v(rail_q)) - 0.46m*m
 
 .control
 set num_threads=1
-save v(rail_i) v(rail_q) i(vsupf) @bload_i[i] @bload_q[i]
-tran 5p 112n 0 5p
+save v(rail_i) v(rail_q) v(mag_i_source) v(dac_ref_i) v(mag_q_source) v(dac_ref_q) i(vsupf) @bload_i[i] @bload_q[i]
+tran 5p 113n 0 5p
 let period = 1/2.4e9
 
 * rail of the flipping branch over the carrier cycle that holds its flip
 let worst_flip = 0
-foreach flip 25n 50n 75n 100n
+foreach flip 35n 60n 85n 110n
   let start = floor($flip/period)*period
   let stop = start + period
   set node = rail_i
-  if $flip = 50n
+  if $flip = 60n
     set node = rail_q
   end
-  if $flip = 100n
+  if $flip = 110n
     set node = rail_q
   end
   meas tran flip_rail avg v($node) from=$&start to=$&stop
@@ -58,16 +61,29 @@ foreach flip 25n 50n 75n 100n
 end
 echo "rail_at_flip_v = $&worst_flip"
 
-* per-cycle root sum of squares of the two rails
+* per-cycle root sum of squares of the two rails, and the lag of each rail behind its
+* magnitude, both from carrier-cycle means so that the ripple drops out
+let target_i = v(mag_i_source) - v(dac_ref_i)
+let target_q = v(mag_q_source) - v(dac_ref_q)
 let cycle = ceil(10n/period)
 let last = floor(110n/period)
 let rss_max = 0
 let rss_min = 10
+let previous = vector(4)
+let level = vector(2)
+let level[0] = 0.1
+let level[1] = 0.35
+let pending = vector(4)
+let zero_exit = -1
+let rise_lag = 0
+let follow_lag = 0
 while cycle < last
   let start = cycle*period
   let stop = start + period
   meas tran cycle_i avg v(rail_i) from=$&start to=$&stop
   meas tran cycle_q avg v(rail_q) from=$&start to=$&stop
+  meas tran cycle_ti avg target_i from=$&start to=$&stop
+  meas tran cycle_tq avg target_q from=$&start to=$&stop
   let rss = sqrt(cycle_i^2 + cycle_q^2)
   if rss > rss_max
     let rss_max = rss
@@ -75,12 +91,70 @@ while cycle < last
   if rss < rss_min
     let rss_min = rss
   end
+
+  * crossings, interpolated between cycle means; a target crossing waits for its rail
+  let now = vector(4)
+  let now[0] = cycle_ti
+  let now[1] = cycle_i
+  let now[2] = cycle_tq
+  let now[3] = cycle_q
+  let middle = start + period/2
+  if cycle > ceil(10n/period)
+    let branch = 0
+    while branch < 2
+      let step = 0
+      while step < 2
+        let threshold = level[step]
+        let slot = 2*branch + step
+        let t_old = previous[2*branch]
+        let t_new = now[2*branch]
+        let r_old = previous[2*branch + 1]
+        let r_new = now[2*branch + 1]
+        if (t_old - threshold)*(t_new - threshold) < 0
+          let pending[slot] = middle - period*(t_new - threshold)/(t_new - t_old)
+        end
+        if (r_old - threshold)*(r_new - threshold) < 0
+          let crossing = middle - period*(r_new - threshold)/(r_new - r_old)
+          let lag = 1e9*(crossing - pending[slot])
+          if step = 1
+            if lag > follow_lag
+              let follow_lag = lag
+            end
+          end
+          if step = 0
+            if r_new > r_old
+              if branch = 1
+                if zero_exit < 0
+                  let zero_exit = lag
+                  let lag = 0
+                end
+              end
+              if lag > rise_lag
+                let rise_lag = lag
+              end
+            end
+          end
+        end
+        let step = step + 1
+      end
+      let branch = branch + 1
+    end
+  end
+  let previous = now
   let cycle = cycle + 1
 end
 let rss_pp = 20*log10(rss_max/rss_min)
 echo "rail_rss_max_v = $&rss_max"
 echo "rail_rss_min_v = $&rss_min"
 echo "rail_rss_pp_db = $&rss_pp"
+echo "zero_exit_ns = $&zero_exit"
+echo "rise_0p1_lag_ns = $&rise_lag"
+echo "follow_lag_ns = $&follow_lag"
+
+* Q rail during the dwell at zero, with the bridge's current returned into it
+meas tran dwell_rail avg v(rail_q) from=5n to=10n
+let dwell_rail_mv = 1000*dwell_rail
+echo "dwell_rail_mv = $&dwell_rail_mv"
 
 meas tran supply avg i(vsupf) from=10n to=110n
 meas tran load_i avg @bload_i[i] from=10n to=110n
@@ -93,7 +167,7 @@ echo "bridge_rail_ma = $&bridge_ma"
 echo "follower_overhead_ma = $&overhead_ma"
 
 * carrier ripple on the I rail at its peak, from its fundamental over ten cycles
-let start = 24*period*ceil(45n/(24*period))
+let start = 24*period*ceil(55n/(24*period))
 let stop = start + 10*period
 let ripple_sin = v(rail_i)*sin(2*pi*2.4e9*time)
 let ripple_cos = v(rail_i)*cos(2*pi*2.4e9*time)

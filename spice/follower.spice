@@ -94,6 +94,29 @@ xcsink sgate rail sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 40x of the sink diode, wide for the triode drop near a zero rail
 xm3 rail sgate vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=24.65 as=24.65 pd=173.3 ps=173.3
 
+* floor on g2
+* With the magnitude at zero the rail cannot reach its target against the current that
+* the bridge returns, so the loop ran to its limits, g2 to ground and X to the top, and
+* the rail then sat near zero for 4 to 5 ns once the magnitude rose. The clamp holds g2
+* where M2 carries 2 to 20 uA and takes the current for it from X, so X stays where the
+* PMOS stage balances.
+* The floor is this low on purpose. At 0.1 mA or more in M2 the clamp already conducts
+* at ff with the magnitude 10 mV above zero and the returned current in the rail, and
+* there it takes over the whole loop.
+* 0.3 uA
+xpfloor gfl ibias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Replica of M2, its drain held up by the shift device rather than at its gate, which
+* cut the spread of the ratio with DIBL. Its source is on vss and not on the rail, so
+* once the rail is up the clamp cannot turn on backwards from g2 into X.
+xfrep gfl nfloor vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16 ad=24.65 as=24.65 pd=173.3 ps=173.3
+xfshift vdda gfl nfloor vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 5 uA
+xfsink nfloor nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* matched to the shift device, so its source sits near nfloor
+xfclamp x gfl g2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* off in power-down and on hold, where g2 is held at ground on purpose
+xfoff gfl cut vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * rail decoupling
 * 36 pf holds the carrier ripple under 40 mV pp on the bridges' rail current at ff,
 * bottom plates on vss
@@ -107,4 +130,6 @@ cwg2 g2 vss 40f
 cwrep reptop vss 5f
 cwfold fold vss 10f
 cwsgate sgate vss 10f
+cwfloor gfl vss 5f
+cwnfloor nfloor vss 5f
 .ends follower
