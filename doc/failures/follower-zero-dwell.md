@@ -24,6 +24,11 @@ The floor has to sit low. The `stability` case `reverse_0p01` (magnitude 10 mV a
 | `rail_at_flip_v` in `follower_track` (V) | 0.083 | 0.080 | 0.092 |
 | `dwell_rail_mv` in `follower_track` | 4.4 | 4.1 | 6.1 |
 | `phase_margin_deg` in `stability` | 64.0 | 78.8 | 49.6 |
+| `mag_ref_error_mv` in `follower_dc` | 2.2 | -1.1 | 2.8 |
+| `mag_full_scale_v` in `follower_dc` (V) | 1.431 | 1.481 | 1.401 |
+| `mag_ref_span_mv_q` in `follower_load` | 5.2 | 2.1 | 6.9 |
+
+In `follower_load`, with real half bridges on both rails, the Q rail 5 ns after it leaves zero is now 7.8 mV short of its target at tt, against 16.2 mV before. The followers draw 0.18 mA more in that bench, because the PMOS stage now keeps its current during the dwell instead of switching off.
 
 ## Still open
 
