@@ -113,9 +113,12 @@ xfshift vdda gfl nfloor vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 
 * 5 uA
 xfsink nfloor nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched to the shift device, so its source sits near nfloor
-xfclamp x gfl g2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* off in power-down and on hold, where g2 is held at ground on purpose
-xfoff gfl cut vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfclamp nclamp gfl g2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Open on hold, where g2 is held at ground on purpose. The switch is in the clamp's path
+* and not on gfl, because gfl takes a few hundred ns to come back up at 0.3 uA and the
+* floor must be there as soon as the hold ends.
+xfrun x run nclamp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfoff gfl pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * rail decoupling
 * 36 pf holds the carrier ripple under 40 mV pp on the bridges' rail current at ff,
