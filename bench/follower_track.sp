@@ -92,7 +92,7 @@ while cycle < last
     let rss_min = rss
   end
 
-  * crossings, interpolated between cycle means; a target crossing waits for its rail
+  * crossings between cycle means, each rail's paired with the last one of its target
   let now = vector(4)
   let now[0] = cycle_ti
   let now[1] = cycle_i

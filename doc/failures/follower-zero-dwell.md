@@ -10,7 +10,7 @@ A smaller deck of the two followers on the tracking load shows the cause. With t
 
 ## Fix
 
-A clamp now holds g2 at a floor during the dwell and takes the current for it from X, so X stays where the PMOS stage balances. The floor is the gate voltage of a 160 um replica of M2 at 0.3 uA. The replica's drain is held high by a matched shift device, so its DIBL matches M2's. Its source is on vss, so the clamp cannot turn on backwards from g2 into X once the rail is up.
+A clamp now holds g2 at a floor during the dwell and takes the current for it from X, so X stays where the PMOS stage balances. The floor is the gate voltage of a 160 um replica of M2 at 0.3 uA. The replica's drain is held about a volt up by a shift device matched to the clamp, instead of at its gate, which narrowed the spread of the floor with DIBL. Its source is on vss, so the clamp cannot turn on backwards from g2 into X once the rail is up.
 
 On hold a switch opens the clamp's path, since g2 is then held at ground on purpose. At first the reference itself was grounded on hold, but at 0.3 uA it needs a few hundred nanoseconds to come back. In a smaller deck at tt that holds for 20 ns and starts the message 40 ns later, the Q rail then left zero 5.1 ns behind its magnitude, against 3.5 ns with the switch in the clamp's path (schematic). In power-down the reference is grounded, so for a few hundred nanoseconds after a wake the loop leaves zero as it did before the fix.
 
