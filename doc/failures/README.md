@@ -1,3 +1,12 @@
 # Design failures
 
-Each note here gives one failure met while the first cut was designed, its cause and its fix (or what is left open). Every figure in these notes comes from schematic simulation in ngspice with the PDK's models, junction areas and estimated wire loads, in the block testbench or the whole-circuit testbench that the note names. Nothing here comes from the model or from an extracted layout, because neither exists yet.
+Each note here gives one failure met while the design was built, its cause and its fix (or what is left open). Every figure in these notes comes from schematic simulation in ngspice with the PDK's models, junction areas and estimated wire loads, in the block testbench, scratch deck or whole-circuit testbench that the note names. Nothing here comes from the model or from an extracted layout, because neither exists yet.
+
+| Block | Notes |
+|---|---|
+| Follower | `follower-gate-headroom`, `follower-no-sink`, `follower-replica-dibl`, `follower-replica-ringing`, `follower-rz-zero`, `follower-sink-local-loop`, `follower-tracking-slew`, `follower-narrow-input`, `follower-zero-dwell`, `follower-sink-set-point` |
+| Chain and trim array | `chain-pulse-stages`, `chain-mid-code-balance`, `chain-two-stage-symmetric`, `trim-node-precharge`, `trim-array-floating-plate`, `trim-switch-dead-zone`, `nfet-bin-fatal-at-ss` |
+| LO buffer | `lo-buffer-duty-at-ss` |
+| Half bridge | `predriver-first-stage-fanout`, `predriver-path-balance`, `predriver-shoot-through`, `predriver-interlock-cycle-time`, `tap-complement-skew` |
+| Detector and phase XOR | `detector-driver-resistance`, `detector-kickback`, `xor-pulse-resolution` |
+| Power-down | `powerdown-pfet-leakage`, `powerdown-unknown-at-operating-point` |
