@@ -18,10 +18,17 @@ of its output with a 5-bit MIM trim array, which moves the duty and leaves the
 rising edge alone. The half bridge's pre-driver then drives an lvt nfet high
 side (with a minimum pfet beside it) and an nfet low side.
 
-Each rail comes from a super-source follower. The transceiver drives `mag_i` and
-`mag_q` as the magnitude on top of `mag_ref_i` and `mag_ref_q`, which are the
-gate-source voltages of replicas of the followers' input devices. For example, a
-full-scale I of 0.7 V is `mag_i = mag_ref_i + 0.7 V`, about 1.25 V at 27 C.
+Each rail comes from a super-source follower with a push-pull output. M1 follows
+the magnitude with its source on the rail, a PMOS stage drives the gate of the
+output follower M2, and a sink device pulls the rail down whenever a small replica
+of M2 carries less than its set point, so both directions act through the one
+compensated node. A clamp keeps M2's gate just below conduction while a rail
+dwells at zero, so the rail leaves zero with little extra lag. The transceiver
+drives `mag_i` and `mag_q` as the magnitude on top of `mag_ref_i` and `mag_ref_q`,
+which are the gate-source voltages of replicas of M1 with their drains held at the
+voltage of M1's drain. For example, a full-scale I of 0.7 V is
+`mag_i = mag_ref_i + 0.7 V`, about 1.43 V at 27 C. While `cal` is high the
+followers hold both rails at ground.
 
 The detectors (two-section RC low-passes into a StrongARM latch) compare each
 branch's timing taps with each other, and the XOR of the two branches with its
