@@ -29,7 +29,7 @@ bench:
 
 # Each block's shortest bench at the crossings of the specification's ranges (outside CI)
 CROSSING_CORNERS := ss_m40C_1v71 ff_85C_1v71 ss_m40C_1v71_low_rc ff_85C_1v89_high_rc
-CROSSING_BENCHES := stability trim_span half_bridge_load xor_sign detector_settle
+CROSSING_BENCHES := stability follower_dc skew_span trim_span half_bridge_load xor_sign detector_settle
 crossings: rtl
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 	    echo "== $$bench $$corner"; \

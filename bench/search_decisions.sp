@@ -77,7 +77,7 @@ csw_i sw_i 0 20p
 csw_q sw_q 0 20p
 
 * detectors, 40 MHz strobe
-vstrobe strobe_s 0 pulse(0 {vdd} 25n 100p 100p 12.4n 25n)
+vstrobe strobe_s 0 pulse(0 {vdd} 20n 100p 100p 12.4n 25n)
 rstrobe strobe_s strobe 100
 xxor vdda 0 tap_i tap_i_b tap_q tap_q_b phase phase_b phase_xor
 xdet_i vdda 0 tap_i tap_i_b strobe dec_i detector
@@ -131,13 +131,13 @@ while run < 6
     alterparam code_qm = $&code
   end
   reset
-  tran 2p 41n 0 5p
+  tran 2p 35n 0 5p
   let half = v(vdda)[0]/2
-  meas tran d_i find v(dec_i) at=40n
-  meas tran d_q find v(dec_q) at=40n
-  meas tran d_iq find v(dec_iq) at=40n
-  meas tran phase_max max v(phase) from=30n to=41n
-  meas tran phase_min min v(phase) from=30n to=41n
+  meas tran d_i find v(dec_i) at=34n
+  meas tran d_q find v(dec_q) at=34n
+  meas tran d_iq find v(dec_iq) at=34n
+  meas tran phase_max max v(phase) from=25n to=35n
+  meas tran phase_min min v(phase) from=25n to=35n
   if pair = 0
     let decisions[run - 0] = d_i gt half
     let decisions[run + 2 - 0] = d_q gt half

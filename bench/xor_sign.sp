@@ -37,8 +37,8 @@ xdet_q vdda 0 b b_b 0 dec_q detector
 
 xxor vdda 0 a a_b b b_b x x_b phase_xor
 
-* 40 MHz strobe
-vstb stb 0 pulse(0 {vdd} 2n 25p 25p 12.5n 25n)
+* 40 MHz strobe, first edge once the filters have settled from mid supply
+vstb stb 0 pulse(0 {vdd} 27n 25p 25p 12.5n 25n)
 rstb stb strobe 100
 
 xdet vdda 0 x x_b strobe dec detector
@@ -56,16 +56,16 @@ let vsupply = v(vdda)
 set vdd_text = "$&vsupply"
 
 * decision with Q late by 5 ps, then early by 5 ps
-tran 1p 130n 0 2p
+tran 1p 56n 0 2p
 unlet dec_late
-meas tran dec_late find v(dec) at=128n
+meas tran dec_late find v(dec) at=55n
 let dec_ratio = dec_late/v(vdda)[0]
 set dec_late_text = "$&dec_ratio"
 alterparam skew = -5p
 reset
-tran 1p 130n 0 2p
+tran 1p 56n 0 2p
 unlet dec_early
-meas tran dec_early find v(dec) at=128n
+meas tran dec_early find v(dec) at=55n
 let dec_ratio = dec_early/v(vdda)[0]
 set dec_early_text = "$&dec_ratio"
 echo "dec_q_late = $dec_late_text"
