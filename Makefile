@@ -28,13 +28,14 @@ bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
 
 # Each block's shortest bench at the crossings of the specification's ranges (outside CI)
+# make -j4 crossings runs the four corners side by side. A run whose rows are open
+# exits 1, which make reports and ignores, so that every crossing is recorded.
 CROSSING_CORNERS := ss_m40C_1v71 ff_85C_1v71 ss_m40C_1v71_low_rc ff_85C_1v89_high_rc
 CROSSING_BENCHES := stability follower_dc skew_span trim_span half_bridge_load xor_sign detector_settle
-crossings: rtl
-	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
-	    echo "== $$bench $$corner"; \
-	    signoff sim bench/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner; \
-	done; done
+crossings: $(addprefix crossing-,$(CROSSING_CORNERS))
+
+crossing-%: rtl
+	-signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $* --out build/crossings/$*
 
 meter-test:
 	$(PYTHON) -m pytest -q tests

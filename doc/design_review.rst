@@ -71,7 +71,8 @@ push-pull follower output stage before it was built added cases 19 to 25.
      - Least non-overlap that stops shoot-through, at most 0.75 pF on the
        switch node, fast pre-driver edges, 1.5 ps in the ripple budget.
      - Bench ``half_bridge_load`` prints the phase of the switch-node
-       fundamental for the three loads at rails of 0.2, 0.5 and 0.7 V.
+       fundamental and of its source crossing for the three loads at rails of
+       0.2, 0.5 and 0.7 V (row ``bridge_timing``).
    * - 8
      - With the drawn I core against a schematic Q branch, extraction adds up
        to 13 ps to I that a model characterised on schematics never sees.
@@ -83,7 +84,7 @@ push-pull follower output stage before it was built added cases 19 to 25.
      - The wake run and 30 whole-circuit duty samples were not budgeted in
        CPU time.
      - medium
-     - The wake record stops at 100 ns and a wake-up that has not settled
+     - The wake record stops at 90 ns and a wake-up that has not settled
        within it fails the bench, duty samples run on one chain and the
        detector, and every whole-circuit bench prints its CPU seconds.
      - Figure ``cpu_s`` of benches ``envelope``, ``wake`` and ``powerdown``.
@@ -109,8 +110,9 @@ push-pull follower output stage before it was built added cases 19 to 25.
      - The comparator sense is inverted on (I+, Q-) only. A transistor bench of
        the chains, XOR and detector checks the decision of each of the five
        searches with its code at both ends.
-     - Not built yet: the calibration sequence and that bench are on the
-       pending list.
+     - Bench ``search_decisions`` (row ``search_mixed_sense``) shows the I-
+       and Q- decisions moving in opposite senses at tt and ff. The
+       calibration sequence is not built yet.
    * - 13
      - The plan corrected ``mag`` for each corner's VGS in the testbench, which
        a transceiver cannot do. A VGS 0.15 V off at ss gives 1 dB of ripple
