@@ -1,0 +1,41 @@
+# Crossings of the specification's ranges
+
+The three sign-off corners put slow transistors with cold, low supply and high resistors and capacitors, and fast transistors with hot, high supply and low passives. We also ran each block's shortest bench at the crossings that the ranges allow: fast and hot at the low supply, and each transistor corner with the other passive corner. `make -j4 crossings` runs them through `bench/crossings.toml`, which adds these corners to the sign-off configuration. They are not part of CI. Every figure below is from the schematic, in the run of `make crossings` on commit 2840954.
+
+| Corner | Transistors | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| `ss_m40C_1v71` | ss | 1.71 V | -40 C | high |
+| `ff_85C_1v71` | ff | 1.71 V | 85 C | low |
+| `ss_m40C_1v71_low_rc` | ss | 1.71 V | -40 C | low |
+| `ff_85C_1v89_high_rc` | ff | 1.89 V | 85 C | high |
+
+## Results
+
+| Bench | Figure | ss_m40C_1v71 | ff_85C_1v71 | ss_m40C_1v71_low_rc | ff_85C_1v89_high_rc |
+|---|---|---|---|---|---|
+| `stability` | lowest phase margin (deg) | 78.7 | 48.3, and no crossover in one case | 61.5 | 66.0 |
+| `follower_dc` | `mag_ref_error_mv` | -1.13 | 4.10 | -1.14 | 2.87 |
+| `follower_dc` | `sink_ma` | 16.5 | 9.4 | 12.8 | 12.9 |
+| `follower_dc` | `mag_full_scale_v` | 1.481 | 1.401 | 1.481 | 1.401 |
+| `skew_span` | `skew_step_max_ps` | 2.63 | 1.62 | 2.18 | 1.65 |
+| `skew_span` | `skew_span_ps` | 59.0 | 35.2 | 52.2 | 37.9 |
+| `skew_span` | `idd_buffer_ma` | 1.35 | 1.36 | 1.27 | 1.68 |
+| `trim_span` | duty at mid code, tap (%) | 37.6 | 41.8 | 31.4 | 46.3 |
+| `trim_span` | duty at mid code, mux (%) | 43.6 | 43.2 | 40.0 | 45.4 |
+| `trim_span` | carrier at every code | no | yes | no | yes |
+| `trim_span` | span (% of period) | not measured | 8.7 | not measured | 8.8 |
+| `trim_span` | largest step (% of period) | not measured | 0.51 | not measured | 0.46 |
+| `trim_span` | `idd_chain_ma` | 2.94 | 3.29 | 2.96 | 3.83 |
+| `half_bridge_load` | `idd_ma` | 9.15 | 10.0 | 9.15 | 11.4 |
+| `half_bridge_load` | `ron_high_ohm` / `ron_low_ohm` | 3.04 / 2.15 | 3.43 / 2.79 | 3.04 / 2.15 | 2.70 / 2.64 |
+| `half_bridge_load` | `source_phase_spread_ps` | 1.53 | 0.10 | 1.54 | 0.12 |
+| `xor_sign` | sign decision | correct | correct | correct | correct |
+| `xor_sign` | `xor_swing` | 0.02 | 1.02 | 0.01 | 1.04 |
+| `detector_settle` | settling to half an LSB (ns) | 87.0 | 56.1 | 57.0 | 87.0 |
+| `detector_settle` | decision sign | correct | correct | correct | correct |
+
+## What the crossings showed
+
+Fast and hot at the low supply is the hardest case for the follower. In the stability case of a rail near zero under the bridge's reverse current (10 mV above zero) M2 carries only 0.06 mA, the loop gain never reaches unity, and the bench finds no crossover to take a margin from. The loop cannot ring with a gain below one, but the case is unmeasured, so it stays on the open list. The same corner has the highest high-side switch resistance, 3.43 ohm at a 0.7 V rail, because the lvt switch has the least overdrive there.
+
+The chain loses its carrier at the top codes with slow transistors whatever the passives, and with low passives its mid-code duty at the tap falls to 31 %. The phase XOR's runs with 10 ps of input delay give no pulse with slow transistors, as at the ss corner. These are the chain and XOR items already on the open list. With fast transistors and high passives the chain, the bridge and the detector behave as at ff. Nothing else stopped working at a crossing. The detector settles to half an LSB in 87 ns at most, and every decision sign was right.
