@@ -19,43 +19,90 @@ trim, and on-chip detectors let the logic trim duty and I/Q skew by itself.
                                               |          rf_p 50R rf_n      |
                                     [detector I]                      [detector Q]   [detector IQ] <-- [phase_xor]
                                               |                             |             |
-                                              +------ incora_ctrl (trim registers, power-down) ---+
+                                              +------ incora_ctrl (trim registers, cal, power-down) ---+
 ```
+
+Each block group has its own supply pin (`vdda` for the half bridges and bias,
+`vdda_drv`, `vdda_lo`, `vdda_det` and `vdda_fol`) with its own MIM decoupling, so
+that the IP works behind bond wires and its current can be split by group.
 
 ## Results
 
 Every figure below is from schematic simulation (junction areas and estimated
-wire loads, no layout yet) in the `signoff run` of `.ci/run` on commit e3ae99f,
+wire loads, no layout yet) in the `signoff run` of `.ci/run` on commit b067727,
 with every code at mid code, because the calibration is not built yet. The
 envelope figures come from bench `envelope` (one 10 MHz full-scale quadrature
-message period after 10 ns of warm-up), the wake figure from bench `wake`, the
-power-down figure from bench `powerdown` and the phase margin from bench
-`stability`. Open rows are listed with their reasons in `signoff/pending`.
+message period after 10 ns of warm-up, every supply pin behind a 1 nH and
+0.3 ohm bond wire), the wake figure from bench `wake`, the power-down figure from
+bench `powerdown`, the phase margin from bench `stability` and the residual duty
+from bench `duty` (30 fixed-seed mismatch samples at tt). Open rows are listed
+with their measured causes in `signoff/pending`.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v71 | ff_85C_1v89 | Status |
 |---|---|---|---|---|---|
-| Output phasor turns (`function`) | 0.9 to 1.1 | 0.943 | 0.932 | 0.950 | met |
-| Output fundamental, mean over the message | at least 2 dBm | 4.03 dBm | 3.64 dBm | 3.86 dBm | met |
-| Efficiency, all supply power | at least 3 % | 2.94 % | 3.15 % | 2.39 % | missed at tt and ff |
-| Supply current at full scale | at most 56 mA at tt | 47.7 mA | 42.8 mA | 53.5 mA | met |
+| Output phasor turns (`function`) | 0.9 to 1.1 | 0.971 | 0.980 | 0.972 | met |
+| Output fundamental, mean over the message | at least 2 dBm | 3.76 dBm | 3.60 dBm | 3.46 dBm | met |
+| Efficiency, all supply power | at least 3 % | 2.79 % | 3.11 % | 2.24 % | missed at tt and ff |
+| Supply current at full scale | at most 56 mA at tt | 47.2 mA | 42.9 mA | 52.1 mA | met |
 | Envelope ripple after trim | at most 1 dB | not measured | not measured | not measured | needs the calibration |
-| Envelope ripple at mid codes (printed only) | none | 1.85 dB | 2.14 dB | 1.58 dB | printed |
-| Wake-up to within 0.5 dB | at most 200 ns | 31.1 ns | 31.9 ns | 30.2 ns | met |
-| Analog power-down current | at most 20 uA at ff | | | 17.5 uA | met |
-| Follower phase margin | at least 45 deg | 62.1 deg | 64.4 deg | 60.7 deg | met |
+| Wake-up to within 0.5 dB | at most 200 ns | 41.1 ns | 42.3 ns | 42.3 ns | met |
+| Analog power-down current | at most 20 uA at ff | | | 15.5 uA | met |
+| Follower phase margin | at least 45 deg | 64.0 deg | 78.7 deg | 49.6 deg | met |
 | Calibration time | at most 6.4 us | | | | not built |
 | Model against transistors | at most 0.5 dB | | | | not built |
-| 5 dBm at typical (stretch) | at least 5 dBm | 4.03 dBm | | | missed, gates nothing |
-| Residual duty, 3 sigma (stretch) | within 1 % | | | | not built |
+| 5 dBm at typical (stretch) | at least 5 dBm | 3.76 dBm | | | missed, gates nothing |
+| Residual duty, mean and 3 sigma (stretch) | within 1 % | -1.48 to 0.98 % | | | missed, gates nothing |
 | Logic reset test, unknown outputs | 0 | 0 | | | met |
 
-The supply current splits at tt into 35.0 mA for the drivers, LO buffers and
-detectors on `vdda`, 12.6 mA for the two followers on `vdda_fol`, and 0.28 mW
-drawn from the four LO inputs. Full scale took `mag_i` = 1.27 V at tt, 1.30 V at
-ss and 1.22 V at ff, each 0.7 V above its `mag_ref`.
+The rows that the project adds for its own budgets, from the same run:
 
-One envelope run takes about 14 CPU minutes and one wake run about 31. The whole
-`.ci/run` took 31 minutes on 8 cores (140 CPU minutes).
+| Row | Budget | tt_27C_1v80 | ss_m40C_1v71 | ff_85C_1v89 | Status |
+|---|---|---|---|---|---|
+| Efficiency at mid codes (`efficiency_margin`) | at least 3.4 % | 2.79 % | 3.11 % | 2.24 % | missed |
+| Efficiency, chain codes at 31 | at least 3.4 % | 2.91 % | 0.001 % | 2.28 % | missed |
+| Rail RSS per carrier cycle, peak to peak | at most 0.4 dB | 0.32 dB | 0.43 dB | 0.29 dB | missed at ss |
+| Rail at a sign flip | at most 0.1 V | 0.084 V | 0.074 V | 0.089 V | met |
+| Envelope ripple at mid codes | at most 0.8 dB | 0.85 dB | 0.79 dB | 0.53 dB | missed at tt |
+| Supply ripple at the IP's pins | at most 50 mV | 34.6 mV | 26.3 mV | 42.1 mV | met |
+| Full-scale `mag` input | at most 1.51 V at ss | | 1.465 V | | met |
+| Both followers at full scale | at most 11 mA at tt | 13.8 mA | | | missed |
+| Detectors and XOR outside calibration | at most 0.01 mA at tt | 0.04 uA | | | met |
+| `mag_ref` against the rail's zero | within 5 mV | 2.2 mV | -1.1 mV | 2.8 mV | met |
+| Follower sink at 0.35 V | at least 3 mA | 13.9 mA | 16.5 mA | 9.9 mA | met |
+| Chain duty at mid code, at the tap | 49 to 51 % | 42.9 % | 37.6 % | 45.2 % | missed |
+| Carrier at every chain code | yes | yes | no | yes | missed at ss |
+| Chain span | at least 10 % at ff | | | 7.1 % | missed |
+| Chain step | at most 0.6 % at ss | | not measured | | missed |
+| Chains and mux, one branch | at most 2.5 mA at tt | 3.40 mA | | | missed |
+| Skew step | at most 1.6 ps at ss | | 2.63 ps | | missed |
+| Skew span | at least 24 ps at ff | | | 34.9 ps | met |
+| Skew monotonic | yes | yes | yes | yes | met |
+| One LO buffer | at most 0.8 mA at tt | 1.47 mA | | | missed |
+| Searches that flip between codes 0 and 31 | 5 of 5 | 3 | 4 | 3 | missed |
+| I- and Q- decisions in opposite senses | yes | yes | no | yes | missed at ss |
+| Detector offset, sigma of 30 samples | at most 4 mV at tt | 2.1 mV | | | met |
+| One half bridge with its taps | at most 7 mA at tt | 10.3 mA | | | missed |
+| High-side switch at a 0.7 V rail | at most 2.5 ohm | 2.83 ohm | 3.04 ohm | 2.70 ohm | missed |
+| Low-side switch | at most 2 ohm | 2.33 ohm | 2.15 ohm | 2.64 ohm | missed |
+| Switch gate load | at most 1.4 pF | 1.64 pF | 1.63 pF | 1.64 pF | missed |
+| Switch node | at most 0.75 pF | 0.53 pF | 0.50 pF | 0.50 pF | met |
+| Switch-node crossing between loads | at most 1.5 ps | 0.11 ps | 1.53 ps | 0.12 ps | missed at ss |
+| Timing taps toggle with `cal` | yes | yes | yes | yes | met |
+| Phase XOR swing | at least 0.9 of supply | 1.03 | not measured | 1.02 | missed at ss |
+
+At tt the supply current splits into 20.6 mA on `vdda` (the half bridges with
+their taps, and the bias), 6.8 mA on `vdda_drv` (chains and muxes), 6.1 mA on
+`vdda_lo` (LO buffers), 0.04 uA on `vdda_det` (detectors and XOR, idle outside
+calibration) and 13.8 mA on `vdda_fol` (followers), with 0.28 mW drawn from the
+four LO inputs. Full scale took `mag_i` = 1.43 V at tt, 1.46 V at ss and 1.40 V
+at ff, each 0.7 V above its `mag_ref`. The crossings of the ranges (`make -j4
+crossings`, outside CI) are recorded in `doc/crossings.md`.
+
+Each whole-circuit bench logs its ngspice CPU time. In the run above one
+`envelope` run took 327 to 370 CPU seconds, one `envelope_codes31` run 443 to
+505, one `wake` run (a 30 ns reference and a 90 ns wake record) 383 to 419, and
+the `powerdown` bench 347 at ff. The whole `.ci/run` took 19.6 minutes of wall
+time on 8 cores and 138 CPU minutes.
 
 ## Getting started
 
@@ -70,6 +117,14 @@ Run the main job, the full-scale envelope at the typical corner (pass
 
     make envelope
 
+It prints every figure of the bench on one line, then one line for each row that
+the bench feeds, saying met, missed or not measured. `signoff sim` exits with 1
+both when a simulation fails and when a row of the bench is still open, so `make`
+then ends in `Error 1`. A failed simulation says so in place of the figures (for
+example "ngspice failed" or "the measure ... found nothing") and prints none. If
+the figures are printed, the simulation ran, and the row lines say which limits
+are still open. Those are listed with their reasons in `signoff/pending`.
+
 Run the tests (the meter's unit tests, then `signoff run` on every configuration
 in `signoff/`):
 
@@ -80,10 +135,10 @@ in `signoff/`):
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a file, hand-written, with the reason for each size beside the device. `incora.spice` is the top level. |
-| `bench/` | ngspice testbenches. Whole-circuit benches are Python scripts that write and run the deck. |
-| `rtl/` | `incora_ctrl`, the trim registers and power-down, and its d_cosim wrapper. |
-| `meter/` | The envelope meter, which projects each carrier cycle onto the fundamental. |
+| `bench/` | ngspice testbenches. Whole-circuit benches are Python scripts that write and run the deck. `crossings.toml` adds the crossing corners for `make crossings`. |
+| `rtl/` | `incora_ctrl`, the trim registers, the calibration mode and power-down, and its d_cosim wrapper. |
+| `meter/` | The envelope meter, which projects each carrier cycle onto the fundamental and measures the rails' tracking. |
 | `tb/` | Logic testbenches. |
-| `tests/` | Unit tests of the meter, and test inputs in `tests/cases/`. |
+| `tests/` | Unit tests of the meter, test inputs in `tests/cases/`, and the planted faults in `tests/faults/`. |
 | `signoff/` | Sign-off configuration, the locked limits, and the pending list. |
-| `doc/` | Design notes, the design review and the notes on design failures. |
+| `doc/` | The datasheet, the design review, the crossings, the trim range analyses and the notes on design failures. |
