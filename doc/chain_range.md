@@ -16,15 +16,16 @@ Once the switch conducts through mid-supply, we would size the unit for the span
 
 ## Present chain in the trim_span bench
 
-The latch chain stays in place for now. The trim_span bench on the schematic gives the figures below (one run a corner, LO at 50 %, both buffers and the chain at the same code). The duty at the mux output is taken from crossings at half the supply. The tap's figure is its mean within its own swing, as the detector averages it.
+The latch chain stays in place for now. The trim_span bench gives the figures below (schematic, signoff run of `.ci/run` on b067727, LO at 50 %, both buffers at mid skew code, the tap taken at the half bridge's shared stage `b`). The duty at the mux output and the tap's duty at mid code are taken as in the bench.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Duty at mid code, mux output (%) | 44.2 | 43.6 | 44.6 |
-| Duty at mid code, tap (%) | 38.3 | 38.1 | 40.3 |
-| Span at the tap (% of period) | 4.9 | not toggling at the top codes | 3.6 |
-| Largest step at the tap (ps) | 1.43 | not toggling at the top codes | 1.21 |
-| Monotonic | no | no | no |
-| Chains and mux, mA | 3.40 | 2.94 | 3.75 |
+| Duty at mid code, tap (%) | 42.9 | 37.6 | 45.2 |
+| Duty at codes 0 and 31, tap (%) | 33.9 and 48.0 | no carrier at the top codes | 40.5 and 47.6 |
+| Span at the tap (% of period) | 14.1 | not measured | 7.1 |
+| Largest step at the tap (ps) | 3.0 | not measured | 1.6 |
+| Monotonic | yes | not measured | yes |
+| Chains and mux, one branch (mA) | 3.40 | 2.94 | 3.75 |
 
-The mux output sits about 6 % of the period below 50 % at every corner, and the pre-driver takes another 4 to 6 % off by the tap, so the mid-code offset is set by the latch's extra gate and by the pre-driver rather than by the array.
+The mux output sits about 6 % of the period below 50 % at every corner, so the mid-code offset is set by the latch's extra gate rather than by the array, and at tt and ff the duty at the tap does not reach 50 % at any code.
