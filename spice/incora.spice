@@ -44,12 +44,12 @@ xpd_inv_p pd_b pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 * Supply decoupling
 * Each supply pin comes in through a bond wire of about 1 nH, so each group carries its
 * own MIM bank, sized for its charge per carrier cycle at 50 mV of ripple. The units are
-* 30 x 30 um, 1.82 pF each.
-xdecouple_vdda vdda vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=170 mf=170
-xdecouple_drv vdda_drv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 mf=55
-xdecouple_lo vdda_lo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28 mf=28
-xdecouple_det vdda_det vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mf=6
-xdecouple_fol vdda_fol vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28 mf=28
+* 30 x 30 um, 1.82 pF each, one instance a bank with the kit's mult for its mismatch.
+xdecouple_vdda vdda vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=170 mult=170
+xdecouple_drv vdda_drv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 mult=55
+xdecouple_lo vdda_lo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28 mult=28
+xdecouple_det vdda_det vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6
+xdecouple_fol vdda_fol vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28 mult=28
 
 * Bias and supply modulators
 xbias vdda vss ibias pd_a pd_b ifol_i ifol_q bias
