@@ -80,7 +80,7 @@ let vdd_value = v(vdda)
 alterparam lo_high = 0
 alterparam link = 1g
 alterparam force = 1m
-while step < 8
+while step < 7
   let middle = (low + high)/2
   alterparam differential = $&middle
   reset

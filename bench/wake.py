@@ -6,7 +6,7 @@ from pathlib import Path
 import incora_bench as bench
 
 RELEASE_S = 10e-9
-WAKE_STOP_S = 90e-9
+WAKE_STOP_S = 80e-9
 REFERENCE_STOP_S = 30e-9
 # Codes other than mid code, loaded before power-down and kept through it
 STORED_CODES = int("10001" * 5, 2)

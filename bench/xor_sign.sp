@@ -56,16 +56,16 @@ let vsupply = v(vdda)
 set vdd_text = "$&vsupply"
 
 * decision with Q late by 5 ps, then early by 5 ps
-tran 1p 56n 0 2p
+tran 1p 41n 0 2p
 unlet dec_late
-meas tran dec_late find v(dec) at=55n
+meas tran dec_late find v(dec) at=40n
 let dec_ratio = dec_late/v(vdda)[0]
 set dec_late_text = "$&dec_ratio"
 alterparam skew = -5p
 reset
-tran 1p 56n 0 2p
+tran 1p 41n 0 2p
 unlet dec_early
-meas tran dec_early find v(dec) at=55n
+meas tran dec_early find v(dec) at=40n
 let dec_ratio = dec_early/v(vdda)[0]
 set dec_early_text = "$&dec_ratio"
 echo "dec_q_late = $dec_late_text"

@@ -102,7 +102,11 @@ Each whole-circuit bench logs its ngspice CPU time. In the run above one
 `envelope` run took 327 to 370 CPU seconds, one `envelope_codes31` run 443 to
 505, one `wake` run (a 30 ns reference and a 90 ns wake record) 383 to 419, and
 the `powerdown` bench 347 at ff. The whole `.ci/run` took 19.6 minutes of wall
-time on 8 cores and 138 CPU minutes.
+time on 8 cores and 138 CPU minutes. Two later runs of the same design and
+benches took 21.0 and 22.0 minutes and 143 and 155 CPU minutes, with the same
+figures, so the CPU time moves by about 10 % from run to run on this machine.
+After them the wake record was cut to 80 ns, the XOR bench's decision to the
+first strobe and the duty bench's offset search to seven steps.
 
 ## Getting started
 
