@@ -111,16 +111,22 @@ def measure(waves, positive, negative, reference, message_hz, start_s):
     return figures
 
 
-def cycle_amplitudes(waves, positive, negative, reference, start_s, stop_s):
-    """Centre time and fundamental amplitude of every carrier cycle in the window."""
+def window_edges(waves, reference, start_s, stop_s):
+    """Time column and the rising reference edges inside a window the record must cover."""
     time = column(waves, "time")
     if time[0] > start_s or time[-1] < stop_s:
         raise MeterError(f"the waveform runs {time[0]:.4g} to {time[-1]:.4g} s and does not cover {start_s:.4g} to {stop_s:.4g} s")
-    signal = column(waves, positive) - (column(waves, negative) if negative else 0.0)
     edges = rising_crossings(time, column(waves, reference))
     edges = edges[(edges >= start_s) & (edges <= stop_s)]
     if len(edges) < 3:
         raise MeterError(f"only {len(edges)} carrier edges between {start_s:.4g} and {stop_s:.4g} s")
+    return time, edges
+
+
+def cycle_amplitudes(waves, positive, negative, reference, start_s, stop_s):
+    """Centre time and fundamental amplitude of every carrier cycle in the window."""
+    time, edges = window_edges(waves, reference, start_s, stop_s)
+    signal = column(waves, positive) - (column(waves, negative) if negative else 0.0)
     return 0.5 * (edges[:-1] + edges[1:]), np.abs(phasors(time, signal, edges))
 
 
@@ -147,13 +153,7 @@ def rail_tracking(waves, rails, signs, reference, start_s, stop_s, logic_high):
     At every crossing of a sign line, the rail of that branch is averaged over the
     carrier cycle that holds the crossing, and the largest of these is returned.
     """
-    time = column(waves, "time")
-    if time[0] > start_s or time[-1] < stop_s:
-        raise MeterError(f"the waveform runs {time[0]:.4g} to {time[-1]:.4g} s and does not cover {start_s:.4g} to {stop_s:.4g} s")
-    edges = rising_crossings(time, column(waves, reference))
-    edges = edges[(edges >= start_s) & (edges <= stop_s)]
-    if len(edges) < 3:
-        raise MeterError(f"only {len(edges)} carrier edges between {start_s:.4g} and {stop_s:.4g} s")
+    time, edges = window_edges(waves, reference, start_s, stop_s)
     rail_i, rail_q = (column(waves, name) for name in rails)
     rss = cycle_means(time, np.sqrt(rail_i ** 2 + rail_q ** 2), edges)
     if rss.min() <= 0:
