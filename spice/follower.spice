@@ -14,8 +14,8 @@ xpm1 x ibias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=3.48 as=3.48 pd=
 xprep reptop ibias vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * 100 uA, the set point of the sink control
 xpset fold ibias vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=2 nf=8 ad=5.8 as=5.8 pd=44.32 ps=44.32
-* 2.5 uA standing in the sink diode
-xpstand sgate ibias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.4 uA standing in the sink diode
+xpstand sgate ibias vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 20 uA into the NMOS bias diode
 xpn nbias ibias vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -26,15 +26,17 @@ xnoff nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * voltage of X. The lower diode sets vcasp one cascode VSG below it.
 * The lower diode and both cascodes are lvt. With regular devices the stack ran out of
 * headroom at ss, vcasp fell to ground and the replica's drain came off X by 0.4 V.
-xcopy1 xcopy xcopy vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcopy1 xcopy xcopy vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.7 l=0.35 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
 xcopy2 vcasp vcasp xcopy vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 10 uA
 xncopy vcasp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * zero reference
-* one finger of M1 at half its current, same density and finger width, its drain held
-* at the voltage of X
-xm1rep reptop mag_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one finger of M1 at half its current, its drain held at the voltage of X
+* The finger is 3.95 um rather than 4 um. That lowers the zero by about 2 mV, which centres
+* its error over the corners and keeps M2 conducting at ff when the magnitude is 10 mV up
+* and the bridge returns current into the rail.
+xm1rep reptop mag_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=3.95 l=2 nf=1 ad=1.1455 as=1.1455 pd=8.48 ps=8.48
 xrepcas mag_ref vcasp reptop vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.3 pf in place of the gate area that the narrow replica gave up. Without it mag_ref
 * rang by 20 to 55 mV under the bridge load.
@@ -62,14 +64,15 @@ xpsw vsw cut vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=0.18 nf=18 ad=14.5 as=14.5
 * lvt and wide keep it saturated with g2 at 1.45 V at ss, so X stays above M1's
 * saturation voltage at a 0.7 V rail on the bridge load
 xmp3 g2 x vsw vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=12 ad=8.12 as=8.12 pd=60.06 ps=60.06
-* 320 uA, lets g2 fall at about 0.2 V/ns
-xn4 g2 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=5.22 as=5.22 pd=41.22 ps=41.22
+* 280 uA. More costs the PMOS stage its saturation near a full-scale rail at ss, less costs
+* phase margin in the sinking cases at ff.
+xn4 g2 nbias vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xg2off g2 cut vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Miller compensation
-* 0.35 pf, scaled with the gm of M1
-xcc x ncc sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-* 1.5 kohm, near 1/gm of the PMOS stage, cancels its right half-plane zero
+* 0.29 pf, scaled with the gm of M1
+xcc x ncc sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 2 kohm, near 1/gm of the PMOS stage, cancels its right half-plane zero
 xrz ncc g2 vss sky130_fd_pr__res_high_po w=0.69 l=3.2
 
 * output device
@@ -77,48 +80,50 @@ xrz ncc g2 vss sky130_fd_pr__res_high_po w=0.69 l=3.2
 xm2 vdda g2 rail rail sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=30 ad=46.4 as=46.4 pd=329.28 ps=329.28
 
 * sink control
-* A thirtieth of M2 on the same gate and rail reads the VGS of M2. Up to the set point, its
+* A fifteenth of M2 on the same gate and rail reads the VGS of M2. Up to the set point, its
 * current is taken from the fold, and the rest of the set point goes through the cascode
 * into the sink diode. Above the set point the cascode cuts off and the fold falls toward
 * the rail, so the replica never conducts backwards and the sink idles on its standing current.
 * The replica drain sits near X, not at vdda, so the ratio spreads with its DIBL.
-xm2rep fold g2 rail rail sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2rep fold g2 rail rail sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xscas sgate vcasp fold vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xsdiode sgate sgate sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1 kohm lets the sink grow faster than the control current
-xrsdeg sdeg vss vss sky130_fd_pr__res_high_po w=0.35 l=1.08
+* 3 kohm lets the sink grow faster than the control current
+xrsdeg sdeg vss vss sky130_fd_pr__res_high_po w=0.35 l=2.2
+* The replica, the sink and the decoupling capacitor form a local loop that peaked near
+* 300 MHz at tt and ss. 1 pF across the degeneration takes it out above about 50 MHz,
+* which damps that loop.
+* There is no capacitor from the sink gate to the rail. One damped the same loop before,
+* but it also carried the rail's slope into the sink gate, so the sink stayed on through
+* each rise of the rail and came on late as the rail fell toward zero.
+xcdeg sdeg vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xsoff sgate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The replica, the sink and the decoupling capacitor form a local loop that peaked
-* near 300 MHz at ss. 0.2 pF from the sink gate to the rail damps it.
-xcsink sgate rail sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Once the replica takes the whole set point the fold falls toward the rail, and this
+* device pulls the sink gate down with it. Without it the sink gate decays through its
+* own diode and the sink draws mA from M2 while the rail leaves zero.
+xsrel vss fold sgate sgate sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * 40x of the sink diode, wide for the triode drop near a zero rail
 xm3 rail sgate vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=24.65 as=24.65 pd=173.3 ps=173.3
 
 * floor on g2
 * With the magnitude at zero the rail cannot reach its target against the current that
-* the bridge returns, so the loop ran to its limits, g2 to ground and X to the top, and
-* the rail then sat near zero for 4 to 5 ns once the magnitude rose. The clamp holds g2
-* where M2 carries 2 to 20 uA and takes the current for it from X, so X stays where the
-* PMOS stage balances.
-* The floor is this low on purpose. At 0.1 mA or more in M2 the clamp already conducts
-* at ff with the magnitude 10 mV above zero and the returned current in the rail, and
-* there it takes over the whole loop.
-* 0.3 uA
-xpfloor gfl ibias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Replica of M2, its drain held up by the shift device rather than at its gate, which
-* cut the spread of the ratio with DIBL. Its source is on vss and not on the rail, so
-* once the rail is up the clamp cannot turn on backwards from g2 into X.
-xfrep gfl nfloor vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16 ad=24.65 as=24.65 pd=173.3 ps=173.3
-xfshift vdda gfl nfloor vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 5 uA
-xfsink nfloor nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* matched to the shift device, so its source sits near nfloor
-xfclamp nclamp gfl g2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Open on hold, where g2 is held at ground on purpose. The switch is in the clamp's path
-* and not on gfl, because gfl takes a few hundred ns to come back up at 0.3 uA and the
-* floor must be there as soon as the hold ends.
+* the bridge returns, so the loop runs to its limits and g2 falls until the floor holds it.
+* A replica of M2 on the same gate and rail compares its current with the reference
+* below. Short of it, fd rises and the clamp takes current from X into g2, so X stays
+* where the PMOS stage balances. Past it, fd falls to the rail and the clamp is off, below
+* X, so it cannot turn on backwards from g2 into X.
+* The floor holds M2 near 70 uA at tt, 50 uA at ss and 200 uA at ff. It has to stay
+* below what M2 carries with the magnitude 10 mV above zero and the returned current in
+* the rail, 0.38 mA at ff, or the clamp takes over the loop there. A soft clamp from a
+* fixed gate voltage conducted in that case at a tenth of this floor.
+* 2.5 uA at l = 2, about 1.2 uA here
+xpfl fd ibias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfrep fd g2 rail rail sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xfclamp nclamp fd g2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Open on hold, where g2 is held at ground on purpose. With fd high the floor is there
+* as soon as the hold ends.
 xfrun x run nclamp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfoff gfl pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfoff fd pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * rail decoupling
 * 36 pf holds the carrier ripple under 40 mV pp on the bridges' rail current at ff,
@@ -133,6 +138,5 @@ cwg2 g2 vss 40f
 cwrep reptop vss 5f
 cwfold fold vss 10f
 cwsgate sgate vss 10f
-cwfloor gfl vss 5f
-cwnfloor nfloor vss 5f
+cwfd fd vss 5f
 .ends follower
