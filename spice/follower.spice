@@ -72,7 +72,7 @@ xg2off g2 cut vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * Miller compensation
 * 0.29 pf, scaled with the gm of M1
 xcc x ncc sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* 2 kohm, near 1/gm of the PMOS stage, cancels its right half-plane zero
+* 2 kohm, moves the PMOS stage's right half-plane zero to the left half-plane
 xrz ncc g2 vss sky130_fd_pr__res_high_po w=0.69 l=3.2
 
 * output device
@@ -114,9 +114,10 @@ xm3 rail sgate vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=24.65 as=24
 * X, so it cannot turn on backwards from g2 into X.
 * The floor holds M2 near 70 uA at tt, 50 uA at ss and 200 uA at ff. It has to stay
 * below what M2 carries with the magnitude 10 mV above zero and the returned current in
-* the rail, 0.38 mA at ff, or the clamp takes over the loop there. A soft clamp from a
-* fixed gate voltage conducted in that case at a tenth of this floor.
-* 2.5 uA at l = 2, about 1.2 uA here
+* the rail, 0.38 mA at ff, or the clamp takes over the loop there. A clamp that follows
+* from a fixed gate voltage has an exponential tail, and with its floor at 0.1 mA it
+* already took over that case.
+* 1.5 uA
 xpfl fd ibias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfrep fd g2 rail rail sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xfclamp nclamp fd g2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
