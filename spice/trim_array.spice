@@ -1,61 +1,49 @@
-* Trim array, five binary-weighted MIM groups switched onto a node
-.subckt trim_array node vss t0 t1 t2 t3 t4 unit=2
+* Trim array, five binary groups of MOS units switched at their bottom plates
+.subckt trim_array node sense vss vdda t0 t1 t2 t3 t4 length=0.8
 
-* The switch sits between the node and the capacitor, so an unselected capacitor
-* is left isolated at whatever voltage it holds. With the switch on the ground side,
-* the floating plate was driven below ground by the node's swing and turned its own
-* switch on, so unselected groups still loaded the falling edge.
+* Each unit is an nfet gate on the node, its source and drain the group's plate.
+* A set bit grounds the plate, so the unit loads the node with its oxide over the
+* whole swing. A clear bit leaves the plate at vdda, so no channel forms and the
+* unit adds only overlap and depletion charge. MOS units are used rather than MIM
+* because a 1 um MIM, the smallest the rules allow, moves 1.75 times between the
+* high and low capacitor corners, and the step then more than doubles from ff to ss.
 
-* switches, one 2 um finger for each unit
-xs0 node t0 b0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1 node t1 b1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xs2 node t2 b2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
-xs3 node t3 b3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xs4 node t4 b4 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=5.22 as=5.22 pd=41.22 ps=41.22
-xsd node vss bd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* switches, single fingers
+xs0 b0 t0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1 b1 t1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2 b2 t2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs3 b3 t3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs4 b4 t4 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* units, separate instances for the common-centroid layout
-xc0 b0 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc1a b1 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc1b b1 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc2a b2 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc2b b2 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc2c b2 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc2d b2 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc3a b3 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc3b b3 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc3c b3 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc3d b3 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc3e b3 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc3f b3 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc3g b3 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc3h b3 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc4a b4 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc4b b4 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc4c b4 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc4d b4 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc4e b4 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc4f b4 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc4g b4 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc4h b4 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc4i b4 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc4j b4 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc4k b4 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc4l b4 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc4m b4 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc4n b4 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc4o b4 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc4p b4 vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-* dummy unit, always off, completes the 4 x 8 grid
-xcd bd vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+* plate restore
+* An unselected plate is pulled back to vdda only while sense is low, that is while
+* the node is being driven high. A keeper that stayed on through the timed edge
+* made the unselected groups load it. Both devices scale with the group, so every
+* group carries the same share of their drains and the steps stay even.
+xk0 k0 sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr0 b0 t0 k0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1 k1 sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr1 b1 t1 k1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk2 k2 sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr2 b2 t2 k2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk3 k3 sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr3 b3 t3 k3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk4 k4 sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr4 b4 t4 k4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* top-plate straps, about 0.5 fF a unit (wire load estimate)
-cwb0 b0 vss 0.5f
-cwb1 b1 vss 1f
-cwb2 b2 vss 2f
-cwb3 b3 vss 4f
-cwb4 b4 vss 8f
-cwbd bd vss 0.5f
+* units, common-centroid when drawn
+xc0 b0 node b0 vss sky130_fd_pr__nfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1 b1 node b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l={length} m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2 b2 node b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l={length} m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3 b3 node b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l={length} m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4 b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l={length} m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* plate straps, about 0.3 fF a unit (wire load estimate)
+cwb0 b0 vss 0.3f
+cwb1 b1 vss 0.6f
+cwb2 b2 vss 1.2f
+cwb3 b3 vss 2.4f
+cwb4 b4 vss 4.8f
 * node strap across the grid (wire load estimate)
 cwn node vss 2f
 .ends trim_array

@@ -4,10 +4,25 @@ The Q buffers' array must cover the skew that calibration has to remove, at ff w
 
 ## Range needed
 
-We take 5 ps of I/Q skew from the LO, 3 ps for three sigma of mismatch between the I and Q paths, and 4 ps for the extraction asymmetry left once the Q branch carries the core's extracted wire loads. The mismatch figure is an estimate until the duty bench under mismatch measures the Q path against the I path, and the extraction figure will come from the extracted core. The range is then +-12 ps, a span of 24 ps at ff, or 0.77 ps a step over 31 steps. With at most 1.6 ps at ss, the step may grow by 2.07 times from ff to ss.
+We take 5 ps of I/Q skew from the LO, 3 ps for three sigma of mismatch between the I and Q paths, and 4 ps for the extraction asymmetry left once the Q branch carries the core's extracted wire loads. The mismatch figure is an estimate until the duty bench under mismatch measures the Q path against the I path, and the extraction figure will come from the extracted core. The range is then +-12 ps, a span of 24 ps at ff, or 0.77 ps a step over 31 steps. With at most 1.6 ps at ss, the step may grow by at most 2.07 times from ff to ss.
 
-## Present buffer
+## Buffer
 
-The present `lo_buffer` delays both edges with a balanced 8 um and 24 um stage into an nfet-switched array of 2 um units. In the skew_span bench (schematic, signoff run of `.ci/run` on b067727) it gives a span of 34.9 ps at ff, enough for +-17 ps, and a largest step of 2.63 ps at ss, so its step grows about 2.3 times from ff to ss. Shrinking the unit to bring the step at ss to 1.6 ps would cut the span at ff to about 21 ps, short of 24 ps. The same buffer also draws 1.47 mA at tt in that run against the architecture's budget of 0.8 mA, and its array at mid code (148 fF) alone takes about 0.64 mA.
+The `lo_buffer` gates the LO with `pd` in a NOR, and the NOR's rising edge starts a timed stage whose falling edge carries the array. The chains fire on the buffers' falling edges, so only that edge is trimmed. A 5 um nfet discharges the timed node in saturation, and a 12 um pfet restores it within the other half period.
 
-A stage limited by a short resistor and its nfet's saturation current moved its step only 1.07 times between ff and ss in the chain's development deck. That would meet both skew figures with a unit of about 1 um, which also brings the array's current down to about 0.2 mA. It needs the same array switch that conducts through mid-supply at ss, which is still open (see the failure note on the trim switches' dead zone). The buffer stays as it is until that is settled.
+The array has five binary groups of MOS units. Each unit is an nfet gate of 0.42 by 0.8 um on the timed node, with its source and drain on the group's plate. A set bit grounds the plate through an nfet, so the unit's oxide loads the node over its whole swing. A clear bit leaves the plate at vdda, where no channel can form under the gate, so the unit adds only its overlap and depletion charge. The plate is restored to vdda only while the stage's input holds the node high, because a keeper that stays on through the timed edge lets the unselected groups load it.
+
+The step then follows the nfet's saturation current and the units' oxide. Between ss and ff the first moves by about 11 % (100 fF from the supply to half of it in 31.9 ps at ss and 28.7 ps at ff, in a scratch deck), and the oxide by a few percent, while a 1 um MIM unit moves 1.75 times (3.46 fF at ss, 1.98 fF at ff). The attempts with MIM units are in the failure note on the bottom-plate array in the LO buffer.
+
+## Figures
+
+From the skew_span bench (schematic, both buffers at one code, each loading one input of each of its branch's two chains):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Span, code 0 to 31 (ps) | 36.0 | 34.4 | 36.1 |
+| Largest step (ps) | 1.37 | 1.40 | 1.33 |
+| Monotonic | yes | yes | yes |
+| One buffer at mid code (mA) | 0.66 | 0.59 | 0.73 |
+
+The per-unit delay still falls with the code, from about 1.4 ps at code 0 to 0.9 ps at code 31 at every corner, because the discharge nfet's gate is still rising during the node's fall at the low codes.

@@ -11,4 +11,4 @@ Two things make that ratio. A 1 um MIM unit is 1.98 fF at ff and 3.46 fF at ss (
 
 ## Fix
 
-None, and the present buffer stays. A step that holds both skew rows needs a discharge current that scales with the MIM, such as a current from a switched-capacitor reference clocked by the LO, or much larger units with a stronger discharge, which costs the current that this attempt saved.
+The units are now nfet gates (0.42 by 0.8 um) on the same bottom-plate switches, whose oxide moves far less between corners than a small MIM, and the timed stage is a plain 5 um nfet without the resistor. The note on the skew trim range gives the figures.
