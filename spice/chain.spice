@@ -1,67 +1,136 @@
 * Carrier chain with a one-edge duty trim
 .subckt chain vdda vss in in_b out en t0 t1 t2 t3 t4
 
-* Two identical delay elements, one on each LO phase, set and reset a latch. The
-* fixed element sets out a fixed delay after the rise of in, and the trimmed
-* element resets it after the rise of in_b, so the code moves the falling edge of
-* out alone. Each element sees a full half period to recharge its array.
+* Two matched delay elements fire on the falling edges of the two LO phases. The
+* fixed one drives out high and the trimmed one drives it low, so the code moves
+* the falling edge alone and the buffers' own duty drops out.
 
-* Input gates, en low holds both elements set, which parks out low
-xgate_a_n1 start_a in gate_a_mid vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgate_a_n2 gate_a_mid en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgate_a_p1 start_a in vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87
-xgate_a_p2 start_a en vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87
-xgate_b_n1 start_b in_b gate_b_mid vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgate_b_n2 gate_b_mid en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgate_b_p1 start_b in_b vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87
-xgate_b_p2 start_b en vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87
+* input gates, en low holds both timed nodes low and so parks out low
+xgate_a_n1 start_a in gate_a_mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_a_n2 gate_a_mid en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_a_p1 start_a in vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgate_a_p2 start_a en vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgate_b_n1 start_b in_b gate_b_mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_b_n2 gate_b_mid en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_b_p1 start_b in_b vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgate_b_p2 start_b en vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Delay elements, trimmed one resets and fixed one sets
-* The set path has one more latch gate than the reset path, which leaves mid code
-* about 5 % of a period short of 50 % at every corner. An offset capacitor on the
-* trimmed node took that back at tt but broke the chain at ss, so it was left out.
-xtrimmed vdda vss start_a reset t0 t1 t2 t3 t4 delay_element
-xfixed vdda vss start_b set vss vss vss vss vss delay_element
+* delay elements
+* The fixed element carries the same array held at code 16, so that the two match
+* at mid code at every corner.
+xtrimmed vdda vss start_a reset_e t0 t1 t2 t3 t4 delay_element
+xfixed vdda vss start_b set_e vss vss vss vss vdda delay_element
 
-* NOR latch
-* series pfets at 20 um so that the second gate of the set path is quick
-xlatch_q_n1 q reset vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlatch_q_n2 q q_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlatch_q_p1 q_mid reset vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=31.58 ps=31.58
-xlatch_q_p2 q q_b q_mid vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=31.58 ps=31.58
-xlatch_b_n1 q_b set vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlatch_b_n2 q_b q vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlatch_b_p1 q_b_mid set vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=31.58 ps=31.58
-xlatch_b_p2 q_b q q_b_mid vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=31.58 ps=31.58
+* set side, active low
+xset_n1 set_b set_e set_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xset_n2 set_mid en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xset_p1 set_b set_e vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xset_p2 set_b en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Output buffer, drives the mux and the bridge's first stage
-xbuffer_n buffered q vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbuffer_p buffered q vdda vdda sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xout_n out buffered vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xout_p out buffered vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
-* matches the buffer's load on q
-xdummy_n dummy q_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdummy_p dummy q_b vdda vdda sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* reset side, active high
+* Two like events cannot give opposite edges through the same number of static
+* gates, so the set side's extra nand is matched by a transmission gate here.
+xpass_n reset vdda reset_e vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpass_p reset vss reset_e vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output node
+* Each side drives q only while its element has fired, which leaves q undriven for
+* a few tens of picoseconds twice a cycle, so a weak keeper holds it there.
+xpull_up q set_b vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpull_down q reset vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbuffer_n q_b q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xbuffer_p q_b q vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeep_n q q_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep_p q q_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output driver, into the mux and the bridge's 2/4 um input stage
+xout_n out q_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xout_p out q_b vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * wire load estimate
 cwout out vss 10f
 .ends chain
 
-* Delay element: out rises a trimmed RC time after in rises, and falls promptly
-.subckt delay_element vdda vss in out t0 t1 t2 t3 t4
+* Delay element: out rises a trimmed time after start rises, and falls promptly
+.subckt delay_element vdda vss start out t0 t1 t2 t3 t4
 
-* The falling edge of the timed node runs through a short poly resistor, about
-* 150 ohm with the nfet, so the step per unit follows the resistor and the MIM
-* over corners more than the drive of a transistor.
-xdown timed in tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xres tail vss vss sky130_fd_pr__res_high_po w=5.73 l=0.6
-* recharges the full array within half a period at ss
-* At 0.18 um it leaks far less while parked in power-down, at 13 % less drive.
-xup timed in vdda vdda sky130_fd_pr__pfet_01v8 w=28 l=0.18 nf=4 ad=6.09 as=6.09 pd=43.74 ps=43.74
-xarray timed vss t0 t1 t2 t3 t4 trim_array
+* A narrow nfet discharges the timed node in saturation, so the step follows its
+* current and the units' gate oxide, which move far less over corners than a
+* resistor and a MIM.
+xdown timed start vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* recharges code 31 within half a period at ss
+xup timed start vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xarray timed vdda vss t0 t1 t2 t3 t4 chain_array
 * wire load estimate
-cwtimed timed vss 5f
+cwtimed timed vss 3f
 
-* Sense inverter
-xsense_n out timed vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsense_p out timed vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
+* sense inverter
+xsense_n out timed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_p out timed vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends delay_element
+
+* Chain array: five binary groups of MOS units, switched at their bottom plates
+.subckt chain_array node vdda vss t0 t1 t2 t3 t4
+
+* Each unit is an nfet gate on the node, its source and drain the group's plate.
+* A set bit grounds the plate, so the unit loads the node over its full swing at
+* every corner. A clear bit lets the plate float up with a long pfet, so the
+* channel never forms and the unit adds only its overlap.
+* The units are MOS rather than MIM because a 1 um MIM, the smallest the rules
+* allow, moves 1.75 times between the high and low capacitor corners.
+
+* switches, 0.5 um a unit
+xs0 b0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs1 b1 t1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs2 b2 t2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=4 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xs3 b3 t3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=8 ad=0.58 as=0.58 pd=6.32 ps=6.32
+xs4 b4 t4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=16 ad=1.16 as=1.16 pd=12.64 ps=12.64
+
+* plate holds
+xh0 b0 t0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh1 b1 t1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh2 b2 t2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh3 b3 t3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh4 b4 t4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* units, separate instances for the common-centroid layout
+xc0 b0 node b0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1a b1 node b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1b b1 node b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2a b2 node b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2b b2 node b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2c b2 node b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2d b2 node b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3a b3 node b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3b b3 node b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3c b3 node b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3d b3 node b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3e b3 node b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3f b3 node b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3g b3 node b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3h b3 node b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4a b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4b b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4c b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4d b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4e b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4f b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4g b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4h b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4i b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4j b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4k b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4l b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4m b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4n b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4o b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4p b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* plate straps, about 0.3 fF a unit (wire load estimate)
+cwb0 b0 vss 0.3f
+cwb1 b1 vss 0.6f
+cwb2 b2 vss 1.2f
+cwb3 b3 vss 2.4f
+cwb4 b4 vss 4.8f
+* node strap across the grid (wire load estimate)
+cwn node vss 2f
+.ends chain_array
