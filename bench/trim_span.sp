@@ -10,6 +10,7 @@ trim_span: chain duty at the tap against its code
 
 .param code=16
 .param per=416.7p
+.param inverted=0
 
 * supplies split by block
 vbuffer vbuffer 0 {vdd}
@@ -30,11 +31,14 @@ vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vc4 c4 0 {vdd*floor(code/16)}
 
+* sign select, high for the inverted chain's case
+vneg neg 0 {vdd*inverted}
+
 * Q branch as in the circuit
 * Both buffers sit at mid skew code, as on the I branch.
 xbuffer_p vbuffer 0 0 lop buf_p 0 0 0 0 vbuffer lo_buffer
 xbuffer_n vbuffer_n 0 0 lon buf_n 0 0 0 0 vbuffer_n lo_buffer
-xdriver vdriver 0 buf_p buf_n 0 drive c0 c1 c2 c3 c4 0 0 0 0 vdriver driver
+xdriver vdriver 0 buf_p buf_n neg drive c0 c1 c2 c3 c4 0 0 0 0 vdriver driver
 xbridge vbridge 0 drive 0 sw tap tap_b 0 vbridge half_bridge
 
 * bridge end, rail held at ground as in calibration
@@ -96,7 +100,29 @@ while ncode < 32
   let ncode = ncode + 1
 end
 
+* inverted chain at mid code, on the other LO phase and the mux's other side
+* Its duty is taken at the mux alone. The detector's first section (about 12 ns)
+* starts from the other level in this case and has not settled within the window,
+* and the tap's mean follows the load that it puts on the tap driver.
+alterparam inverted = 1
+alterparam code = 16
+reset
+tran 1p 3.2n
+let half = v(vbuffer)[0]/2
+let mux_rise = 0
+let mux_fall = 0
+meas tran mux_rise when v(drive)=$&half rise=1 td=2n
+meas tran mux_fall when v(drive)=$&half fall=1 td=$&mux_rise
+if mux_rise = 0
+  let failed = failed + 1
+end
+if mux_fall <= mux_rise
+  let failed = failed + 1
+end
+let high_mux_inverted = mux_fall - mux_rise
+
 let dhigh = high[1,31] - high[0,30]
+let dhigh_mux = high_mux[1,31] - high_mux[0,30]
 let chain_duty_mid_pct = high[16]/period*100
 let duty_mux_mid_pct = high_mux[16]/period*100
 let chain_duty_min_pct = high[0]/period*100
@@ -109,6 +135,15 @@ if vecmin(dhigh) > 0
   let chain_monotonic = 1
 end
 let chain_toggles_all = vecmin(toggles)
+let duty_mux_min_pct = high_mux[0]/period*100
+let duty_mux_max_pct = high_mux[31]/period*100
+let mux_span_pct = (high_mux[31] - high_mux[0])/period*100
+let mux_step_max_ps = vecmax(abs(dhigh_mux))*1e12
+let mux_monotonic = 0
+if vecmin(dhigh_mux) > 0
+  let mux_monotonic = 1
+end
+let duty_mux_mid_inverted_pct = high_mux_inverted/period*100
 let idd_chain_ma = idd_chain
 if toggles[16] = 0
   let failed = failed + 1
@@ -120,6 +155,12 @@ if failed > 0
   quit 1
 end
 echo duty_mux_mid_pct = $&duty_mux_mid_pct
+echo duty_mux_min_pct = $&duty_mux_min_pct
+echo duty_mux_max_pct = $&duty_mux_max_pct
+echo mux_span_pct = $&mux_span_pct
+echo mux_step_max_ps = $&mux_step_max_ps
+echo mux_monotonic = $&mux_monotonic
+echo duty_mux_mid_inverted_pct = $&duty_mux_mid_inverted_pct
 echo chain_duty_mid_pct = $&chain_duty_mid_pct
 echo chain_toggles_all = $&chain_toggles_all
 
