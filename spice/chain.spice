@@ -54,11 +54,13 @@ cwout out vss 10f
 .subckt delay_element vdda vss start out t0 t1 t2 t3 t4
 
 * A narrow nfet discharges the timed node in saturation, so the step follows its
-* current and the units' gate oxide, which move far less over corners than a
-* resistor and a MIM.
-xdown timed start vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* current and the units' gate oxide rather than a resistor and a MIM. At 0.3 um its
+* current gains more from the cold at ss than a minimum-length device does, which
+* holds the step within 5 % between ss and ff.
+xdown timed start vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * recharges code 31 within half a period at ss
-xup timed start vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* At 0.18 um it leaks far less while parked in power-down.
+xup timed start vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xarray timed vdda vss t0 t1 t2 t3 t4 chain_array
 * wire load estimate
 cwtimed timed vss 3f
