@@ -36,6 +36,8 @@ xpass_p reset vss reset_e vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 * output node
 * Each side drives q only while its element has fired, which leaves q undriven for
 * a few tens of picoseconds twice a cycle, so a weak keeper holds it there.
+* The sizes from q to out set the balance at mid code, and half a micron on one
+* device moved it by 2 %, so trim_span is rerun at every corner after any change.
 xpull_up q set_b vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpull_down q reset vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xbuffer_n q_b q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -55,8 +57,8 @@ cwout out vss 10f
 
 * A narrow nfet discharges the timed node in saturation, so the step follows its
 * current and the units' gate oxide rather than a resistor and a MIM. At 0.3 um its
-* current gains more from the cold at ss than a minimum-length device does, which
-* holds the step within 5 % between ss and ff.
+* current gains more from the cold at ss than a minimum-length device's does, which
+* keeps the element's step at ss within about 5 % of its step at ff.
 xdown timed start vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * recharges code 31 within half a period at ss
 * At 0.18 um it leaks far less while parked in power-down.
@@ -75,8 +77,9 @@ xsense_p out timed vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 
 * Each unit is an nfet gate on the node, its source and drain the group's plate.
 * A set bit grounds the plate, so the unit loads the node over its full swing at
-* every corner. A clear bit lets the plate float up with a long pfet, so the
-* channel never forms and the unit adds only its overlap.
+* every corner. A clear bit leaves the plate held near vdda by a long pfet, so it
+* follows the node without forming a channel and the unit adds little more than
+* its overlap.
 * The units are MOS rather than MIM because a 1 um MIM, the smallest the rules
 * allow, moves 1.75 times between the high and low capacitor corners.
 

@@ -13,3 +13,5 @@ We tried to centre the chain at code 16 at every corner by giving the fixed dela
 ## Fix
 
 None yet, and the chain stays as it was. A balanced chain needs the fixed and trimmed sense inverters to see the same load, and the extra delay on the reset path has to sit where it cannot hold reset into the set, for example by clearing reset from the element's input rather than from its recharged node. Its present figures, with the tap now taken at the half bridge's shared stage, are in the note on the duty trim range of the chain.
+
+The latch chain was later replaced by two matched elements that drive the output node from either side, the fixed one carrying the trimmed one's array at code 16, with a transmission gate against the set side's extra nand (note on the duty trim range of the chain).

@@ -18,3 +18,5 @@ The stage had a 257 ohm resistor (2.85 by 1 um), an 8 to 10 um nfet and a 16 to 
 ## Fix
 
 None yet, and the latch chain and the nfet-switched array stay in the design. The two-stage chain needs an array whose plates follow the node within a few picoseconds at ss without adding more fixed capacitance than the units themselves. Two routes are open. The first is a bottom-plate switch to ground, whose nfet sees the full gate drive, with each unselected plate held so that it cannot be driven below ground. The second is a slow rising edge with nfet switches and a sense inverter that trips below vdda less the switch's threshold at ss.
+
+The chain now has an array of its own, with MOS units whose plates are switched to ground and held up by a long pfet when unselected, which takes the first route (note on the duty trim range of the chain). The LO buffer keeps the nfet-switched MIM array.
