@@ -24,6 +24,10 @@ Time at ss. At code 31 the trimmed node's ramp and its sense inverter must finis
 
 The tap path. The half bridge's stages from its input to the tap multiply a change in duty at ss by about 1.5 at the low codes and by 3.4 at the top one, so the step at the tap is not the chain's step there. The failure note on the step at the tap at ss gives the stage-by-stage figures and what was tried.
 
+## Load on the mux output
+
+The balance at mid code depends on the load after the mux, because the output inverter's rising edge slows more with load than its falling one. In a scratch copy of the trim_span bench on de60141 (schematic, code 16), 10 fF more on the mux output moved its duty by -1.06, -2.31 and -0.58 % at tt, ss and ff. The driver_timing bench, which has that much more wire on the mux output, gives 48.7 % at tt. A 4/10 um output inverter with 8 um pfets in the mux cut the shift to -0.42, -1.17 and -0.22 %, but the half bridge's tap path then moved the tap's duty at mid code to 52.1 to 54.4 %, so it was not kept. The chain is balanced for the half bridge's input stage and 10 fF of wire, and should be checked again once the core's extracted wire load on the mux output is known.
+
 ## Present chain in the trim_span bench
 
 Figures from the trim_span bench (schematic, commit de60141, LO at 50 %, both buffers at mid skew code, the tap taken at the half bridge's shared stage). The mux output is the chain's own figure; the tap adds the half bridge's input stage and tap path. The inverted chain's case is measured at the mux alone, because the detector's first section starts from the other level there and has not settled within the window.
