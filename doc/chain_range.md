@@ -26,7 +26,7 @@ The tap path. The half bridge's stages from its input to the tap multiply a chan
 
 ## Load on the mux output
 
-The balance at mid code depends on the load after the mux, because the output inverter's rising edge slows more with load than its falling one. In a scratch copy of the trim_span bench on de60141 (schematic, code 16), 10 fF more on the mux output moved its duty by -1.06, -2.31 and -0.58 % at tt, ss and ff. The driver_timing bench, which has that much more wire on the mux output, gives 48.7 % at tt. A 4/10 um output inverter with 8 um pfets in the mux cut the shift to -0.42, -1.17 and -0.22 %, but the half bridge's tap path then moved the tap's duty at mid code to 52.1 to 54.4 %, so it was not kept. The chain is balanced for the half bridge's input stage and 10 fF of wire, and should be checked again once the core's extracted wire load on the mux output is known.
+The balance at mid code depends on the load after the mux, because the rising edge through the output inverter and the mux slows more with load than the falling one. In a scratch copy of the trim_span bench on de60141 (schematic, code 16), 10 fF more on the mux output moved its duty by -1.06, -2.31 and -0.58 % at tt, ss and ff. The driver_timing bench, which has that much more wire on the mux output, gives 48.7 % at tt. A 4/10 um output inverter with 8 um pfets in the mux cut the shift to -0.42, -1.17 and -0.22 %, but the half bridge's tap path then moved the tap's duty at mid code to 52.1 to 54.4 %, so it was not kept. The chain is balanced for the half bridge's input stage and 10 fF of wire, and should be checked again once the core's extracted wire load on the mux output is known.
 
 ## Present chain in the trim_span bench
 
