@@ -13,17 +13,21 @@ I + jQ, turning once per period of a quadrature message.
 The four LO phases enter through `lo_buffer` cells, which stop the LO at their
 first gate in power-down and carry the skew trim on the Q phases. Each branch has
 two chains, one per carrier polarity, and a transmission-gate mux picks one by
-the sign bit, so only the selected chain toggles. A chain sets the falling edge
-of its output with a 5-bit MIM trim array, which moves the duty and leaves the
-rising edge alone. The half bridge's pre-driver then drives an lvt nfet high
+the sign bit, so only the selected chain toggles. A chain fires two matched
+delay elements on the falling edges of the two LO phases, so the buffers' own duty
+drops out. One drives its output high and the other, loaded by a 5-bit array of
+MOS units, drives it low, so the code moves the duty and leaves the rising edge
+alone. The skew trim in the Q buffers uses the same kind of array on their falling
+edges. The half bridge's pre-driver then drives an lvt nfet high
 side (with a minimum pfet beside it) and an nfet low side.
 
 Each rail comes from a super-source follower with a push-pull output. M1 follows
 the magnitude with its source on the rail, a PMOS stage drives the gate of the
 output follower M2, and a sink device pulls the rail down whenever a small replica
 of M2 carries less than its set point, so both directions act through the one
-compensated node. A clamp keeps M2's gate just below conduction while a rail
-dwells at zero, so the rail leaves zero with little extra lag. The transceiver
+compensated node. While a rail dwells at zero, a clamp that compares a replica of
+M2's current with a small reference keeps M2 just conducting, so the
+rail leaves zero with little extra lag. The transceiver
 drives `mag_i` and `mag_q` as the magnitude on top of `mag_ref_i` and `mag_ref_q`,
 which are the gate-source voltages of replicas of M1 with their drains held at the
 voltage of M1's drain. For example, a full-scale I of 0.7 V is
