@@ -20,6 +20,12 @@ The split-gate pre-driver did worse in place than in the block bench. In the who
 
 We then went back to the first cut's pre-driver and halved its final pfets (92 um on the high side, 58 um on the low side), with the stages before them scaled to their smaller load, so that each switch turns on more slowly than the other turns off. In half_bridge_load at tt with a 0.7 V rail and 20 ohm, the first cut took 5.71 mW from the rail for 3.13 mW at the fundamental, with the gates overlapping by 37 ps and 45 ps at the two edges and 10.3 mA on `vdda`. The halved pfets took 4.03 mW for 2.96 mW, with 7 ps and 25 ps of overlap and 8.4 mA on `vdda`. In the whole circuit it did worse again. The envelope run (schematic, mid codes) gave 1.99 dBm and 2.15 % at tt, -0.91 dBm and 1.32 % at ss, and 2.85 dBm and 2.29 % at ff, where the first cut's pre-driver with the same gated taps and follower gave 3.76 dBm and 2.78 % at tt. The block bench drives the bridge with a 50 % carrier, while in the circuit the chains deliver about 44 % at mid code, and a slower turn-on takes a larger share of a shorter pulse.
 
+## Halved final pfets behind the centred chain
+
+Once the chains delivered 49 to 51 % duty at the tap, we ran the halved final pfets again (high side 92 um with its driver at 26/42 um, low side 58 um with its driver at 9/17 um). In the whole-circuit envelope run at ff (schematic, mid codes) the efficiency rose to 3.16 % from 2.87 % with the first cut's pre-driver and the same chain, the output fell to 3.20 dBm from 3.69 dBm, the supply current to 34.9 mA from 43.1 mA, and the followers drew 9.40 mA against 14.06 mA, because the rail no longer carries the shoot-through.
+
+The switch-node crossing then moves with the load. In half_bridge_load (schematic) the spread of the source crossing between the three loads came to 4.41 ps at tt and 5.38 ps at ss, against 0.11 ps and 1.53 ps for the first cut. At the edge where the switch node rises the gates overlapped by 7 ps at tt and left 11 ps of dead time at ss, and the load current then moves the switch node before the high side takes it. The same bench gave 8.58 mA, 3.03 mW at the fundamental and 4.13 mW from the rail at tt, and 1.46 pF of switch gate. Halving the low-side pfet alone (its driver at 9/17 um) gave a spread of 6.70 ps at ss and 8.33 mA, and the low side halved with the high-side pfet at 138 um gave 6.32 ps and 7.90 mA. A spread of 4 to 7 ps is a phase error of 4 to 6 degrees that calibration cannot see, most of the 1 dB ripple limit, so the first cut's pre-driver stays.
+
 ## Status
 
-The first cut's pre-driver stays, with the taps of the split-gate version gated at `b`. Its overlap and the rail power it costs stay open. A block bench for the pre-driver needs the chain's real duty at its input before it can judge a non-overlap scheme.
+The first cut's pre-driver stays, with the taps of the split-gate version gated at `b`. Its overlap and the rail power it costs stay open. Less overlap alone trades the rail's shoot-through for switch-node timing that follows the load, so a pre-driver that cuts the overlap must also make the switch-node edge faster than the load current can move it.
