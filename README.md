@@ -29,58 +29,60 @@ that the IP works behind bond wires and its current can be split by group.
 ## Results
 
 Every figure below is from schematic simulation (junction areas and estimated
-wire loads, no layout yet) in the `signoff run` of `.ci/run` on commit b067727,
-with every code at mid code, because the calibration is not built yet. The
-envelope figures come from bench `envelope` (one 10 MHz full-scale quadrature
-message period after 10 ns of warm-up, every supply pin behind a 1 nH and
-0.3 ohm bond wire), the wake figure from bench `wake`, the power-down figure from
-bench `powerdown`, the phase margin from bench `stability` and the residual duty
-from bench `duty` (30 fixed-seed mismatch samples at tt). Open rows are listed
-with their measured causes in `signoff/pending`.
+wire loads, no layout yet) in a local `signoff run` on commit 625e0c2, whose
+netlists and benches are those of the commit that closes this round, with every
+code at mid code, because the calibration is not built yet. The envelope figures
+come from bench `envelope` (one 10 MHz full-scale quadrature message period after
+10 ns of warm-up, every supply pin behind a 1 nH and 0.3 ohm bond wire), the wake
+figure from bench `wake`, the power-down figure from bench `powerdown`, the phase
+margin from bench `stability` and the residual duty from bench `duty` (30
+fixed-seed mismatch samples at tt). Open rows are listed with their measured
+causes in `signoff/pending`.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v71 | ff_85C_1v89 | Status |
 |---|---|---|---|---|---|
-| Output phasor turns (`function`) | 0.9 to 1.1 | 0.971 | 0.980 | 0.972 | met |
-| Output fundamental, mean over the message | at least 2 dBm | 3.76 dBm | 3.60 dBm | 3.46 dBm | met |
-| Efficiency, all supply power | at least 3 % | 2.79 % | 3.11 % | 2.24 % | missed at tt and ff |
-| Supply current at full scale | at most 56 mA at tt | 47.2 mA | 42.9 mA | 52.1 mA | met |
+| Output phasor turns (`function`) | 0.9 to 1.1 | 0.977 | 0.983 | 0.975 | met |
+| Output fundamental, mean over the message | at least 2 dBm | 4.04 dBm | 4.00 dBm | 3.69 dBm | met |
+| Efficiency, all supply power | at least 3 % | 3.66 % | 4.24 % | 2.87 % | missed at ff |
+| Supply current at full scale | at most 56 mA at tt | 38.4 mA | 34.6 mA | 43.1 mA | met |
 | Envelope ripple after trim | at most 1 dB | not measured | not measured | not measured | needs the calibration |
-| Wake-up to within 0.5 dB | at most 200 ns | 41.1 ns | 42.3 ns | 42.3 ns | met |
-| Analog power-down current | at most 20 uA at ff | | | 15.5 uA | met |
-| Follower phase margin | at least 45 deg | 64.0 deg | 78.7 deg | 49.6 deg | met |
+| Wake-up to within 0.5 dB | at most 200 ns | 39.0 ns | 40.2 ns | 40.2 ns | met |
+| Analog power-down current | at most 20 uA at ff | | | 11.1 uA | met |
+| Follower phase margin | at least 45 deg | 62.3 deg | 69.9 deg | 47.9 deg | met |
 | Calibration time | at most 6.4 us | | | | not built |
 | Model against transistors | at most 0.5 dB | | | | not built |
-| 5 dBm at typical (stretch) | at least 5 dBm | 3.76 dBm | | | missed, gates nothing |
-| Residual duty, mean and 3 sigma (stretch) | within 1 % | -1.48 to 0.98 % | | | missed, gates nothing |
+| 5 dBm at typical (stretch) | at least 5 dBm | 4.04 dBm | | | missed, gates nothing |
+| Residual duty, mean and 3 sigma (stretch) | within 1 % | -0.75 to 0.25 % | | | met |
 | Logic reset test, unknown outputs | 0 | 0 | | | met |
 
 The rows that the project adds for its own budgets, from the same run:
 
 | Row | Budget | tt_27C_1v80 | ss_m40C_1v71 | ff_85C_1v89 | Status |
 |---|---|---|---|---|---|
-| Efficiency at mid codes (`efficiency_margin`) | at least 3.4 % | 2.79 % | 3.11 % | 2.24 % | missed |
-| Efficiency, chain codes at 31 | at least 3.4 % | 2.91 % | 0.001 % | 2.28 % | missed |
-| Rail RSS per carrier cycle, peak to peak | at most 0.4 dB | 0.32 dB | 0.43 dB | 0.29 dB | missed at ss |
-| Rail at a sign flip | at most 0.1 V | 0.084 V | 0.074 V | 0.089 V | met |
-| Envelope ripple at mid codes | at most 0.8 dB | 0.85 dB | 0.79 dB | 0.53 dB | missed at tt |
-| Supply ripple at the IP's pins | at most 50 mV | 34.6 mV | 26.3 mV | 42.1 mV | met |
-| Full-scale `mag` input | at most 1.51 V at ss | | 1.465 V | | met |
-| Both followers at full scale | at most 11 mA at tt | 13.8 mA | | | missed |
-| Detectors and XOR outside calibration | at most 0.01 mA at tt | 0.04 uA | | | met |
-| `mag_ref` against the rail's zero | within 5 mV | 2.2 mV | -1.1 mV | 2.8 mV | met |
-| Follower sink at 0.35 V | at least 3 mA | 13.9 mA | 16.5 mA | 9.9 mA | met |
-| Chain duty at mid code, at the tap | 49 to 51 % | 42.9 % | 37.6 % | 45.2 % | missed |
-| Carrier at every chain code | yes | yes | no | yes | missed at ss |
-| Chain span | at least 10 % at ff | | | 7.1 % | missed |
-| Chain step | at most 0.6 % at ss | | not measured | | missed |
-| Chains and mux, one branch | at most 2.5 mA at tt | 3.40 mA | | | missed |
-| Skew step | at most 1.6 ps at ss | | 2.63 ps | | missed |
-| Skew span | at least 24 ps at ff | | | 34.9 ps | met |
+| Efficiency at mid codes (`efficiency_margin`) | at least 3.4 % | 3.66 % | 4.24 % | 2.87 % | missed at ff |
+| Efficiency, chain codes at 31 | at least 3.4 % | 3.59 % | 3.90 % | 2.83 % | missed at ff |
+| Rail RSS per carrier cycle, peak to peak | at most 0.4 dB | 0.32 dB | 0.35 dB | 0.25 dB | met |
+| Rail at a sign flip | at most 0.1 V | 0.068 V | 0.063 V | 0.092 V | met |
+| Envelope ripple at mid codes | at most 0.8 dB | 0.85 dB | 0.41 dB | 0.91 dB | missed at tt and ff |
+| Supply ripple at the IP's pins | at most 50 mV | 14.0 mV | 13.4 mV | 17.1 mV | met |
+| Full-scale `mag` input | at most 1.51 V at ss | | 1.463 V | | met |
+| Both followers at full scale | at most 11 mA at tt | 12.2 mA | | | missed |
+| Detectors and XOR outside calibration | at most 0.01 mA at tt | 0.03 uA | | | met |
+| `mag_ref` against the rail's zero | within 5 mV | 0.2 mV | -3.0 mV | -0.8 mV | met |
+| Follower sink at 0.35 V | at least 3 mA | 19.8 mA | 23.9 mA | 13.5 mA | met |
+| Chain duty at mid code, at the tap | 49 to 51 % | 50.0 % | 49.3 % | 50.9 % | met |
+| Carrier at every chain code | yes | yes | yes | yes | met |
+| Chain monotonic | yes | yes | yes | yes | met |
+| Chain span | at least 10 % at ff | | | 13.5 % | met |
+| Chain step | at most 0.6 % at ss | | 0.94 % | | missed |
+| Chains and mux, one branch | at most 2.5 mA at tt | 1.31 mA | | | met |
+| Skew step | at most 1.6 ps at ss | | 1.39 ps | | met |
+| Skew span | at least 24 ps at ff | | | 36.1 ps | met |
 | Skew monotonic | yes | yes | yes | yes | met |
-| One LO buffer | at most 0.8 mA at tt | 1.47 mA | | | missed |
-| Searches that flip between codes 0 and 31 | 5 of 5 | 3 | 4 | 3 | missed |
-| I- and Q- decisions in opposite senses | yes | yes | no | yes | missed at ss |
-| Detector offset, sigma of 30 samples | at most 4 mV at tt | 2.1 mV | | | met |
+| One LO buffer | at most 0.8 mA at tt | 0.69 mA | | | met |
+| Searches that flip between codes 0 and 31 | 5 of 5 | 5 | 5 | 5 | met |
+| I- and Q- decisions in opposite senses | yes | yes | yes | yes | met |
+| Detector offset, sigma of 30 samples | at most 4 mV at tt | 1.9 mV | | | met |
 | One half bridge with its taps | at most 7 mA at tt | 10.3 mA | | | missed |
 | High-side switch at a 0.7 V rail | at most 2.5 ohm | 2.83 ohm | 3.04 ohm | 2.70 ohm | missed |
 | Low-side switch | at most 2 ohm | 2.33 ohm | 2.15 ohm | 2.64 ohm | missed |
@@ -90,23 +92,21 @@ The rows that the project adds for its own budgets, from the same run:
 | Timing taps toggle with `cal` | yes | yes | yes | yes | met |
 | Phase XOR swing | at least 0.9 of supply | 1.03 | not measured | 1.02 | missed at ss |
 
-At tt the supply current splits into 20.6 mA on `vdda` (the half bridges with
-their taps, and the bias), 6.8 mA on `vdda_drv` (chains and muxes), 6.1 mA on
-`vdda_lo` (LO buffers), 0.04 uA on `vdda_det` (detectors and XOR, idle outside
-calibration) and 13.8 mA on `vdda_fol` (followers), with 0.28 mW drawn from the
-four LO inputs. Full scale took `mag_i` = 1.43 V at tt, 1.46 V at ss and 1.40 V
+At tt the supply current splits into 20.7 mA on `vdda` (the half bridges with
+their taps, and the bias), 2.6 mA on `vdda_drv` (chains and muxes), 2.9 mA on
+`vdda_lo` (LO buffers), 0.03 uA on `vdda_det` (detectors and XOR, idle outside
+calibration) and 12.2 mA on `vdda_fol` (followers), with 0.10 mW drawn from the
+four LO inputs. Full scale took `mag_i` = 1.44 V at tt, 1.46 V at ss and 1.40 V
 at ff, each 0.7 V above its `mag_ref`. The crossings of the ranges (`make -j4
 crossings`, outside CI) are recorded in `doc/crossings.md`.
 
 Each whole-circuit bench logs its ngspice CPU time. In the run above one
-`envelope` run took 327 to 370 CPU seconds, one `envelope_codes31` run 443 to
-505, one `wake` run (a 30 ns reference and a 90 ns wake record) 383 to 419, and
-the `powerdown` bench 347 at ff. The whole `.ci/run` took 19.6 minutes of wall
-time on 8 cores and 138 CPU minutes. Two later runs of the same design and
-benches took 21.0 and 22.0 minutes and 143 and 155 CPU minutes, with the same
-figures, so the CPU time moves by about 10 % from run to run on this machine.
-After them the wake record was cut to 80 ns, the XOR bench's decision to the
-first strobe and the duty bench's offset search to seven steps.
+`envelope` run took 623 to 656 CPU seconds, one `envelope_codes31` run 646 to
+708, one `wake` run (a 30 ns reference and an 80 ns wake record) 587 to 647, and
+the `powerdown` bench 620 at ff. That run took 32.1 minutes of wall time and 197
+CPU minutes, with other simulations sharing the machine's 8 cores. The earlier
+design's runs took 327 to 370 seconds an envelope and 138 to 155 CPU minutes in
+all, so the present benches are over the 150 CPU minutes that CI is budgeted.
 
 ## Getting started
 
