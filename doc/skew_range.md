@@ -16,13 +16,13 @@ The step then follows the nfet's saturation current and the units' oxide. Betwee
 
 ## Figures
 
-From the skew_span bench (schematic, both buffers at one code, each loading one input of each of its branch's two chains):
+From the skew_span bench (schematic, local `signoff run` on 625e0c2, both buffers at one code, each loading one input of each of its branch's two chains):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Span, code 0 to 31 (ps) | 36.0 | 34.4 | 36.1 |
-| Largest step (ps) | 1.37 | 1.40 | 1.33 |
+| Span, code 0 to 31 (ps) | 36.0 | 34.2 | 36.1 |
+| Largest step (ps) | 1.37 | 1.39 | 1.33 |
 | Monotonic | yes | yes | yes |
-| One buffer at mid code (mA) | 0.66 | 0.59 | 0.73 |
+| One buffer at mid code (mA) | 0.69 | 0.62 | 0.77 |
 
-The per-unit delay still falls with the code, from about 1.4 ps at code 0 to 0.9 ps at code 31 at every corner, because the discharge nfet's gate is still rising during the node's fall at the low codes.
+The per-unit delay still falls with the code, from about 1.4 ps at code 0 to 0.9 ps at code 31 at every corner (scratch deck with the same buffer), because the discharge nfet's gate is still rising during the node's fall at the low codes.
