@@ -39,3 +39,16 @@ The three sign-off corners put slow transistors with cold, low supply and high r
 Fast and hot at the low supply is the hardest case for the follower. In the stability case of a rail near zero under the bridge's reverse current (10 mV above zero) M2 carries only 0.06 mA, the loop gain never reaches unity, and the bench finds no crossover to take a margin from. The loop cannot ring with a gain below one, but the case is unmeasured, so it stays on the open list. The same corner has the highest high-side switch resistance, 3.43 ohm at a 0.7 V rail, because the lvt switch has the least overdrive there.
 
 The chain loses its carrier at the top codes with slow transistors whatever the passives, and with low passives its mid-code duty at the tap falls to 31 %. The phase XOR's runs with 10 ps of input delay give no pulse with slow transistors, as at the ss corner. These are the chain and XOR items already on the open list. With fast transistors and high passives the chain, the bridge and the detector behave as at ff. Nothing else stopped working at a crossing. The detector settles to half an LSB in 87 ns at most, and every decision sign was right.
+
+## Later runs on the new follower and chain
+
+The follower and the chain were redesigned after these runs, and two crossings were run again on the new blocks (schematic, outside CI). The whole table was not repeated.
+
+| Case | Corner | Figure |
+|---|---|---|
+| `stability`, lowest margin of the six cases (8feacb2) | ff, 85 C, 1.71 V | 47.6 deg |
+| `stability`, `reverse_0p01` (8feacb2) | ff, 85 C, 1.71 V | 95.4 deg at 7.6 MHz, M2 at 0.26 mA |
+| `trim_span`, mid code at the mux / tap (de60141) | ss transistors, low passives | 50.69 % / 48.65 %, a carrier at every code |
+| `trim_span`, mid code at the mux (de60141) | ff, 85 C, 1.71 V | 50.23 % |
+
+The follower's dwell floor now keeps M2 conducting in the reverse case, so the loop has a crossover there. The chain keeps its carrier at every code with slow transistors and low passives, and its mid code at the tap misses the 49 to 51 % of the chain-centre row by 0.35 %, through the half bridge's tap path.
