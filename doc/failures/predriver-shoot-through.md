@@ -32,22 +32,24 @@ The first cut's pre-driver stays, with the taps of the split-gate version gated 
 
 ## Skewing each edge of the two paths
 
-The first cut's gate paths turn each switch off about 10 ps later than they turn it on, which is where its overlap comes from. We then skewed single stages of the two paths, so that each switch turns off earlier while the final drivers keep their size and edge rate. The runs were a scratch copy of half_bridge_load on e4c0f55 (schematic) with the rail sweep cut to 0.7 V. The runs at tt also left out the Q bridge, the detectors and the XOR, which moves the first cut's overlap by about 2 ps, and the runs at ss kept them. The table gives the gate overlap at 0.4 V of drive at each switch-node edge (negative for an overlap), the spread of the source crossing between the three loads, and the rail power and fundamental into 20 ohm.
+The first cut's gate paths turn each switch off about 10 ps later than they turn it on, which is where its overlap comes from. We then skewed single stages of the two paths, so that each switch turns off earlier while the final drivers keep their size and edge rate. The runs were a copy of the half_bridge_load deck on e4c0f55 (schematic) with the rail sweep cut to 0.7 V, run with the sign-off's ngspice start-up settings. The table gives the gate overlap at 0.4 V of drive at each switch-node edge (negative for an overlap), the spread of the source crossing between the three loads, and the rail power and fundamental into 20 ohm.
 
 | Corner | Change | Rising edge (ps) | Falling edge (ps) | Spread (ps) | Rail (mW) | Fundamental (mW) |
 |---|---|---|---|---|---|---|
-| tt | first cut | -36.5 | -45.0 | 0.06 | 5.70 | 3.13 |
-| tt | low-side ld nfet 12 to 8 um | -26.1 | -24.6 | 0.47 | 4.73 | 3.16 |
-| tt | low-side nor pfets 19 to 14 um | -31.1 | -28.9 | 0.06 | 4.98 | 3.18 |
-| tt | same at 12 um | -27.6 | -19.2 | 0.47 | 4.76 | 3.14 |
-| tt | ld nfet 8 um, high-side final nfet 130 um | -21.4 | -23.6 | 1.33 | 4.60 | 3.18 |
-| tt | low-side lc and ld turn-off stages stronger | 3.3 | -24.2 | 6.34 | 4.21 | 3.15 |
-| tt | ld nfet 6 um | -14.1 | -2.2 | 3.74 | 4.18 | 2.92 |
+| tt | first cut | -36.5 | -45.2 | 0.06 | 5.71 | 3.13 |
+| tt | low-side nor pfets 19 to 14 um | -31.2 | -29.1 | 0.07 | 4.98 | 3.18 |
+| tt | same at 12 um | -27.5 | -18.6 | 0.51 | 4.75 | 3.14 |
+| tt | low-side ld nfet 12 to 8 um | -26.0 | -24.4 | 0.48 | 4.72 | 3.16 |
+| tt | ld nfet 8 um, high-side final nfet 130 um | -21.4 | -23.4 | 1.35 | 4.60 | 3.18 |
+| tt | ld nfet 6 um | -14.1 | -2.2 | 3.73 | 4.18 | 2.92 |
+| tt | lc nfet 5 to 8 um, ld pfet 24 to 30 um, ld nfet 10 um | 3.2 | -24.4 | 6.32 | 4.21 | 3.15 |
 | ss | first cut | -33.4 | -55.8 | 1.53 | 5.01 | 3.15 |
-| ss | ld nfet 12 to 10 um | -31.8 | -48.7 | 1.84 | 4.75 | 3.18 |
-| ss | ld nfet 10 um, high-side final nfet 120 um | -32.6 | -52.3 | 2.02 | 4.88 | 3.18 |
-| ss | high-side final nfet 130 um with its drivers | -43.3 | -70.4 | 0.59 | 6.35 | 3.07 |
+| ss | ld nfet 12 to 10 um | -26.8 | -46.8 | 3.03 | 4.57 | 3.18 |
+| ss | ld nfet 10 um, high-side final nfet 120 um | -27.6 | -50.3 | 3.30 | 4.67 | 3.18 |
+| ss | high-side final nfet 130 um with its drivers | -39.0 | -68.5 | 1.16 | 5.92 | 3.11 |
 
-The spread follows the overlap at the rising edge, and nothing else we changed moved it as much. The high side is a source follower, so `sw` rises only as fast as `gh` climbs past the rail plus a threshold, and in that time the load current moves it. When the low side lets go while `gh` is already high, the switch node jumps at the low side's turn-off, whatever the load. That overlap is also most of the shoot-through. At ss the first cut sits at the edge of the 1.5 ps budget with 33 ps of overlap, and every change that took 1 to 2 ps of it away broke the budget there. A larger overlap meets the timing at ss (0.59 ps) for 1.3 mW more from the rail.
+The spread follows the overlap at the rising edge, and nothing else we changed moved it as much. The high side is a source follower, so `sw` rises only as fast as `gh` climbs past the rail plus a threshold, and in that time the load current moves it. When the low side lets go while `gh` is already high, the switch node jumps at the low side's turn-off, whatever the load. That overlap is also most of the shoot-through. At ss the first cut sits at the edge of the 1.5 ps budget with 33 ps of overlap, and every change that took 5 to 7 ps of it away doubled the spread there. A larger overlap meets the timing at ss (1.16 ps) for 0.9 mW more from the rail.
 
-A separate gate node for the low side's final pfet, pulled down by a nand of `lc` and a delayed copy of it, was tried for the falling edge alone. Even with the shortest delay of the nand and its delay pair the low side turned on 20 to 40 ps after the high side turned off at tt, the spread rose to 2.0 to 2.9 ps, the fundamental fell to 2.2 to 2.6 mW and the pre-driver drew 11.5 mA, so the falling edge gives no room either.
+The figure at ss is also sensitive to the simulation itself. The same deck run without the sign-off's ngspice start-up settings gave -38.0 ps of overlap and 0.68 ps of spread for the first cut at ss, so it carries about 1 ps of numerical spread there.
+
+A separate gate node for the low side's final pfet, pulled down by a nand of `lc` and a delayed copy of it, was tried for the falling edge alone. Even with the shortest delay of the nand and its delay pair the low side turned on 20 to 40 ps after the high side turned off at tt, the spread rose to 2.0 to 2.9 ps, the fundamental fell to 2.2 to 2.6 mW and the pre-driver drew 11.5 mA, so the falling edge gives no room either. These runs did not use the sign-off's start-up settings.
