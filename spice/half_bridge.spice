@@ -2,16 +2,20 @@
 .subckt half_bridge vdda vss in rail sw tap tap_b pd cal
 
 * input stage, the load the driver mux is sized for
+* The pfet is 2.5 times the nfet, because at ss and -40 C a 2/4 stage left a short of the rail
+* on the narrow pulses at the top codes and stretched the duty steps.
 xin1n a in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin1p a in vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin1p a in vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * power-down complement
 xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * shared stage, fanout 3 into both paths
-xs2n b a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xs2p b a vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 5/16 rather than 6/12, so that b rises about as fast as it falls at ss. The input stage's
+* wider pfet covers the 3 um more on a.
+xs2n b a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xs2p b a vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * high-side path, four stages at fanout 2.3 from b
 * nand with pd_b, pd holds hn high
@@ -61,25 +65,39 @@ cwrail rail vss 20f
 * timing taps
 * gated at b, so that nothing past the gate toggles while cal is low, and taken
 * before the high and low paths split
+* Every stage here has a pfet two to five times its nfet and a fanout of about 2. At ss and -40 C the
+* pfet is near threshold, and with slower rising edges the nodes fell short of the rail on the
+* narrow pulses, which doubled the chain's duty steps at the tap.
 xt1n1 tn b t1m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt1n2 t1m cal vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xt1p1 tn b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xt1p2 tn cal vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xt1p1 tn b vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* only holds tn high while cal is low
+xt1p2 tn cal vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt2n tq tn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xt2p tq tn vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt2p tq tn vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * complement split
 * One side is an inverter and the other a transmission gate of about its delay. There is no
 * latch between them, because the driving stage would have to overpower it through the gate.
-xt3n tm tq vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt3p tm tq vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xt4n tp vdda tq vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt4p tp vss tq vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* Both sides are small and buffered once more, so that tq carries no tap driver's gate.
+* The gate's pfet is five times its nfet so that its rising edge keeps up at ss, which keeps the
+* tap's mid-code duty the same at ss and ff. The inverter's 3/12 then matches the gate's delay.
+xt3n tm tq vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xt3p tm tq vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xt4n tp vdda tq vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt4p tp vss tq vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt7n tm2 tm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt7p tm2 tm vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xt8n tp2 tp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt8p tp2 tp vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * tap drivers, each into one detector input and the phase xor
-xt5n tap tm vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xt5p tap tm vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xt6n tap_b tp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xt6p tap_b tp vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* The gate side drives tap and the inverter side tap_b, since each side has one stage more.
+* These drivers set the tap's mid-code duty. The pfet moves it most at ss and the nfet most at ff,
+* so 12/28 centres it on the mux output's duty at every corner.
+xt5n tap_b tm2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xt5p tap_b tm2 vdda vdda sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xt6n tap tp2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xt6p tap tp2 vdda vdda sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
 
 .ends half_bridge
