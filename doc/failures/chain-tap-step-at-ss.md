@@ -61,3 +61,5 @@ Bench xor_sign on 04d85d7 (schematic) now measures the XOR's swing in every case
 | `taps_toggle` | 1 | 1 | 1 |
 
 The tap path costs about 0.7 mA more while `cal` is high. The faster shared stage also moves the switch timing that the power path takes from `b`. In bench half_bridge_load on 04d85d7 `source_phase_spread_ps` is 3.36 ps at ss against 1.53 ps before, and 0.06 ps at tt. In a scratch copy of that bench at ss and a 0.7 V rail (schematic), the new tap path with the old 2/4 input stage and 6/12 shared stage gives 1.41 ps, so the change comes from the shared stage's edges and not from the taps. The power path has to be balanced again against the new `b`.
+
+With slow transistors and low passives (bench trim_span at the crossing corner `ss_m40C_1v71_low_rc`, 04d85d7, schematic) the mid code is 50.27 % at the mux and 49.96 % at the tap, against 50.69 % and 48.65 % on de60141, and the largest step at the tap is 2.43 ps (0.582 % of the period).
