@@ -56,6 +56,8 @@ def main():
     meter = bench.envelope.measure(waves, "rf_p", "rf_n", "lo_i_p", bench.MESSAGE_HZ, START_S)
     rails = bench.envelope.rail_tracking(waves, ("xtop.rail_i", "xtop.rail_q"), ("neg_i", "neg_q"), "lo_i_p",
                                          START_S, START_S + 1 / bench.MESSAGE_HZ, vdd)
+    parts = bench.envelope.ripple_parts(waves, "rf_p", "rf_n", ("xtop.rail_i", "xtop.rail_q"), ("neg_i", "neg_q"),
+                                        "lo_i_p", bench.MESSAGE_HZ, START_S, vdd)
 
     current = {name: -found[f"idd_{name}"] for name in GROUPS}
     analog_a = sum(value for name, value in current.items() if name != "vccd")
@@ -78,6 +80,7 @@ def main():
         "mag_full_scale_v": found["mag_full_scale"],
     }
     figures |= {name: value for name, value in meter.items() if name.startswith("envelope_")}
+    figures |= parts
     figures["cpu_s"] = seconds
     bench.report(figures)
 

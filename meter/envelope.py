@@ -177,6 +177,159 @@ def rail_tracking(waves, rails, signs, reference, start_s, stop_s, logic_high):
     }
 
 
+PARTS = ("rails", "polarity_delay", "polarity_gain", "skew", "branch_gain")
+
+
+def centred_phasors(time, signal, edges):
+    """Complex fundamental of each inner cycle, through a Hann window from the centre of the cycle before to the centre of the cycle after.
+
+    The fit takes these in place of the one-cycle phasors, because in a one-cycle
+    window the slope of one branch's rail leaks into the other branch's direction,
+    which reads as 0.05 dB of branch gain on an ideal bridge.
+    """
+    grid = (np.arange(2 * SAMPLES_PER_CYCLE) + 0.5) / (2 * SAMPLES_PER_CYCLE)
+    window = 1.0 - np.cos(2 * np.pi * grid)
+    centres = 0.5 * (edges[:-1] + edges[1:])
+    samples = np.array([np.interp(start + grid * (stop - start), time, signal)
+                        for start, stop in zip(centres[:-2], centres[2:])])
+    # The window opens half a cycle after a rising edge.
+    return -2.0 * (window * samples * np.exp(-4j * np.pi * grid)).mean(axis=1)
+
+
+def cycle_record(waves, positive, negative, rails, signs, reference, start_s, stop_s, logic_high):
+    """Output phasor, rails and signs of every inner carrier cycle in the window."""
+    time, edges = window_edges(waves, reference, start_s, stop_s)
+    if len(edges) < 5:
+        raise MeterError(f"only {len(edges)} carrier edges between {start_s:.4g} and {stop_s:.4g} s")
+    signal = column(waves, positive) - (column(waves, negative) if negative else 0.0)
+    inner = edges[1:-1]
+    record = {
+        "centres": 0.5 * (inner[:-1] + inner[1:]),
+        "carrier_hz": (len(edges) - 1) / (edges[-1] - edges[0]),
+        "output": centred_phasors(time, signal, edges),
+        "flip": np.zeros(len(inner) - 1, dtype=bool),
+    }
+    for branch, rail, sign in zip("iq", rails, signs):
+        record[f"rail_{branch}"] = cycle_means(time, column(waves, rail), inner)
+        record[f"negative_{branch}"] = cycle_means(time, column(waves, sign), inner) > logic_high / 2
+
+        # A flip taints its own cycle and the two whose windows reach into it
+        flips = level_crossings(time, column(waves, sign), logic_high / 2)
+        held = np.searchsorted(inner, flips[(flips >= edges[0]) & (flips < edges[-1])], side="right") - 1
+        for offset in (-1, 0, 1):
+            record["flip"][np.clip(held + offset, 0, len(inner) - 2)] = True
+    return record
+
+
+def polarity_columns(record, rail_i, rail_q):
+    """Rails laid out as one column for each of I+, I-, Q+ and Q-."""
+    negative_i, negative_q = record["negative_i"], record["negative_q"]
+    return np.column_stack([rail_i * ~negative_i, rail_i * negative_i, rail_q * ~negative_q, rail_q * negative_q])
+
+
+def fit_polarities(record):
+    """Complex gain of I+, I-, Q+ and Q- from the output phasor against the rails.
+
+    A cycle is modelled as p = a(sign I) rail_i + b(sign Q) rail_q. Cycles that hold
+    a sign flip are left out, because their branch runs on both chains in turn.
+    """
+    columns = polarity_columns(record, record["rail_i"], record["rail_q"])
+    used = ~record["flip"]
+    if np.any(columns[used].std(axis=0) == 0) or np.linalg.matrix_rank(columns[used]) < 4:
+        raise MeterError("the window must hold cycles of every sign of I and Q to fit the four polarities")
+    gains, *_ = np.linalg.lstsq(columns[used], record["output"][used], rcond=None)
+    error = record["output"][used] - columns[used] @ gains
+    residual = np.sqrt(np.mean(np.abs(error) ** 2) / np.mean(np.abs(record["output"][used]) ** 2))
+    return gains, residual
+
+
+def branch_phasor(positive, negative):
+    """Gain of a branch halfway between its two polarities, in magnitude and phase."""
+    return positive * np.sqrt(-negative / positive)
+
+
+def branch_errors(gains, carrier_hz):
+    """Delay and gain between the polarities of each branch, and skew and gain between the branches.
+
+    Delays are of the inverted chain against the positive one, and of Q against a
+    quarter period after I, positive when late.
+    """
+    omega = 2 * np.pi * carrier_hz
+    positive_i, negative_i, positive_q, negative_q = gains
+    errors = {}
+    for branch, positive, negative in (("i", positive_i, negative_i), ("q", positive_q, negative_q)):
+        ratio = -negative / positive
+        errors[f"polarity_delay_{branch}_s"] = -np.angle(ratio) / omega
+        errors[f"polarity_gain_{branch}_db"] = 20 * np.log10(np.abs(ratio))
+    between = branch_phasor(positive_q, negative_q) / branch_phasor(positive_i, negative_i)
+    errors["iq_skew_s"] = -(np.angle(between) - math.copysign(np.pi / 2, np.angle(between))) / omega
+    errors["branch_gain_db"] = 20 * np.log10(np.abs(between))
+    return errors
+
+
+def remove_errors(gains, kept):
+    """The four gains with every error part not in kept set to its ideal."""
+    gains = np.array(gains, dtype=complex)
+    for first in (0, 2):
+        positive, negative = gains[first], gains[first + 1]
+        ratio = -negative / positive
+        middle = branch_phasor(positive, negative)
+        if "polarity_delay" not in kept:
+            ratio = np.abs(ratio)
+        if "polarity_gain" not in kept:
+            ratio = np.exp(1j * np.angle(ratio))
+        # Both chains move by half the ratio, so the branch's own phasor stays put.
+        gains[first], gains[first + 1] = middle / np.sqrt(ratio), -middle * np.sqrt(ratio)
+    between = branch_phasor(gains[2], gains[3]) / branch_phasor(gains[0], gains[1])
+    if "skew" not in kept:
+        gains[2:] *= np.exp(1j * (math.copysign(np.pi / 2, np.angle(between)) - np.angle(between)))
+    if "branch_gain" not in kept:
+        gains[2:] /= np.abs(between)
+    return gains
+
+
+def ideal_rails(record, message_hz, start_s):
+    """Rails of exactly |cos| and |sin| of the message at the mean measured RSS."""
+    level = np.hypot(record["rail_i"], record["rail_q"]).mean()
+    theta = 2 * np.pi * message_hz * (record["centres"] - start_s)
+    return level * np.abs(np.cos(theta)), level * np.abs(np.sin(theta))
+
+
+def predicted_ripple(record, gains, kept, message_hz, start_s):
+    """Ripple of the fitted cycle model with only the error parts in kept."""
+    rails = (record["rail_i"], record["rail_q"]) if "rails" in kept else ideal_rails(record, message_hz, start_s)
+    amplitude = np.abs(polarity_columns(record, *rails) @ remove_errors(gains, kept))
+    return 20 * np.log10(amplitude.max() / amplitude.min())
+
+
+def ripple_parts(waves, positive, negative, rails, signs, reference, message_hz, start_s, logic_high):
+    """Gain and delay of each polarity, and the untrimmed ripple split into its parts.
+
+    Each part is given twice: the ripple of the model with that part removed and all
+    others kept, and with that part alone. The parts do not add, because the ripple
+    is a peak to peak over cycles that each part hits in different places.
+    """
+    record = cycle_record(waves, positive, negative, rails, signs, reference, start_s, start_s + 1.0 / message_hz,
+                          logic_high)
+    gains, residual = fit_polarities(record)
+    errors = branch_errors(gains, record["carrier_hz"])
+    figures = {
+        "polarity_delay_i_ps": 1e12 * errors["polarity_delay_i_s"],
+        "polarity_delay_q_ps": 1e12 * errors["polarity_delay_q_s"],
+        "iq_skew_ps": 1e12 * errors["iq_skew_s"],
+        "polarity_gain_i_db": errors["polarity_gain_i_db"],
+        "polarity_gain_q_db": errors["polarity_gain_q_db"],
+        "branch_gain_db": errors["branch_gain_db"],
+        "fit_residual_pct": 100 * residual,
+        "ripple_model_db": predicted_ripple(record, gains, set(PARTS), message_hz, start_s),
+    }
+    for part in PARTS:
+        others = set(PARTS) - {part}
+        figures[f"ripple_without_{part}_db"] = predicted_ripple(record, gains, others, message_hz, start_s)
+        figures[f"ripple_{part}_alone_db"] = predicted_ripple(record, gains, {part}, message_hz, start_s)
+    return figures
+
+
 def settle_time(centres, amplitude, final, release_s, tolerance_db=0.5, hold_s=20e-9):
     """Time from release until the envelope stays within the tolerance of its final value.
 
@@ -206,9 +359,16 @@ def main(argv=None):
     parser.add_argument("--message-hz", type=float, default=10e6)
     parser.add_argument("--start", type=float, default=10e-9, help="start of the message period, s")
     parser.add_argument("--prefix", default="", help="put before every figure name")
+    parser.add_argument("--rails", nargs=2, metavar=("I", "Q"), help="rail columns, to split the ripple by polarity")
+    parser.add_argument("--signs", nargs=2, metavar=("I", "Q"), default=("neg_i", "neg_q"), help="sign columns, high when negative")
+    parser.add_argument("--logic-high", type=float, default=1.8, help="high level of the sign lines, V")
     args = parser.parse_args(argv)
     try:
-        figures = measure(read_waves(args.waves), args.positive, args.negative, args.reference, args.message_hz, args.start)
+        waves = read_waves(args.waves)
+        figures = measure(waves, args.positive, args.negative, args.reference, args.message_hz, args.start)
+        if args.rails:
+            figures |= ripple_parts(waves, args.positive, args.negative, args.rails, args.signs, args.reference,
+                                    args.message_hz, args.start, args.logic_high)
     except MeterError as error:
         print(f"envelope meter: error: {error}", file=sys.stderr)
         return 1

@@ -25,8 +25,13 @@ def square(phase_cycles, duty):
     return (np.mod(phase_cycles + duty / 2, 1.0) < duty).astype(float)
 
 
-def bridge(stop_s=START_S + 1 / MESSAGE_HZ + 1e-9, rail=0.7, duty=0.5, swap=False, gain_q=1.0, dip_at=None):
-    """Quadrature bridge output: I on rf_p, Q on rf_n, sign by carrier polarity."""
+def bridge(stop_s=START_S + 1 / MESSAGE_HZ + 1e-9, rail=0.7, duty=0.5, swap=False, gain_q=1.0, dip_at=None,
+           delay_i_s=0.0, delay_q_s=0.0, skew_s=0.0):
+    """Quadrature bridge output: I on rf_p, Q on rf_n, sign by carrier polarity.
+
+    delay_i_s and delay_q_s hold back the inverted carrier of each branch, and
+    skew_s holds back both Q carriers.
+    """
     time = np.arange(0.0, stop_s, STEP_S)
     theta = 2 * np.pi * MESSAGE_HZ * (time - START_S)
     i_part, q_part = np.cos(theta), np.sin(theta)
@@ -36,10 +41,19 @@ def bridge(stop_s=START_S + 1 / MESSAGE_HZ + 1e-9, rail=0.7, duty=0.5, swap=Fals
     if dip_at is not None:
         envelope_scale -= 0.3 * np.exp(-(((time - dip_at) / 2e-9) ** 2))
     carrier = CARRIER_HZ * (time + STEP_S / 2)
-    rf_p = rail * envelope_scale * np.abs(i_part) * square(carrier + 0.5 * (i_part < 0), duty)
-    rf_n = gain_q * rail * envelope_scale * np.abs(q_part) * square(carrier - 0.25 + 0.5 * (q_part < 0), duty)
-    lo_i_p = 1.8 * square(carrier + 0.25, 0.5)
-    return time, {"rf_p": rf_p, "rf_n": rf_n, "lo_i_p": lo_i_p}
+    late_i = CARRIER_HZ * delay_i_s * (i_part < 0)
+    late_q = CARRIER_HZ * (skew_s + delay_q_s * (q_part < 0))
+    rail_i = rail * envelope_scale * np.abs(i_part)
+    rail_q = gain_q * rail * envelope_scale * np.abs(q_part)
+    return time, {
+        "rf_p": rail_i * square(carrier + 0.5 * (i_part < 0) - late_i, duty),
+        "rf_n": rail_q * square(carrier - 0.25 + 0.5 * (q_part < 0) - late_q, duty),
+        "lo_i_p": 1.8 * square(carrier + 0.25, 0.5),
+        "rail_i": rail_i,
+        "rail_q": rail_q,
+        "neg_i": 1.8 * (i_part < 0),
+        "neg_q": 1.8 * (q_part < 0),
+    }
 
 
 def write(path, time, columns):
@@ -136,3 +150,53 @@ def test_garbled_file_fails(name):
 def test_missing_column_fails(full_scale):
     code, _, error = run_meter(full_scale, "--reference", "lo_q_p")
     assert code != 0 and "no column" in error
+
+
+def run_parts(path, *extra):
+    return run_meter(path, "--rails", "rail_i", "rail_q", *extra)
+
+
+def test_polarity_delays_and_skew_are_recovered(tmp_path):
+    path = write(tmp_path / "timing.txt", *bridge(delay_i_s=6e-12, delay_q_s=-4e-12, skew_s=3e-12))
+    code, figures, _ = run_parts(path)
+    assert code == 0
+    assert figures["polarity_delay_i_ps"] == pytest.approx(6.0, abs=0.1)
+    assert figures["polarity_delay_q_ps"] == pytest.approx(-4.0, abs=0.1)
+    # The skew is taken between the branches halfway between their polarities.
+    assert figures["iq_skew_ps"] == pytest.approx(3.0 - 4.0 / 2 - 6.0 / 2, abs=0.1)
+    for name in ("polarity_gain_i_db", "polarity_gain_q_db", "branch_gain_db"):
+        assert abs(figures[name]) < 0.01
+    assert figures["ripple_rails_alone_db"] < 0.01
+    assert figures["ripple_without_polarity_delay_db"] < figures["ripple_model_db"] - 0.1
+    assert figures["ripple_model_db"] == pytest.approx(figures["ripple_db"], abs=0.1)
+
+
+def test_skew_alone_sets_the_ripple(tmp_path):
+    path = write(tmp_path / "skew.txt", *bridge(skew_s=3e-12))
+    _, figures, _ = run_parts(path)
+    assert figures["iq_skew_ps"] == pytest.approx(3.0, abs=0.1)
+    error = math.sin(2 * math.pi * CARRIER_HZ * 3e-12)
+    assert figures["ripple_skew_alone_db"] == pytest.approx(10 * math.log10((1 + error) / (1 - error)), abs=0.02)
+    assert figures["ripple_without_skew_db"] < 0.01
+
+
+def test_rail_dip_is_put_on_the_rails(tmp_path):
+    path = write(tmp_path / "dip.txt", *bridge(dip_at=START_S + 20e-9))
+    _, figures, _ = run_parts(path)
+    assert figures["ripple_rails_alone_db"] == pytest.approx(20 * math.log10(1 / 0.7), abs=0.1)
+    assert figures["ripple_without_rails_db"] < 0.01
+
+
+def test_parts_fail_on_a_truncated_waveform(tmp_path):
+    path = write(tmp_path / "short.txt", *bridge(stop_s=START_S + 0.6 / MESSAGE_HZ))
+    code, figures, error = run_parts(path)
+    assert code != 0 and not figures
+    assert "does not cover" in error
+    with pytest.raises(envelope.MeterError, match="does not cover"):
+        envelope.ripple_parts(envelope.read_waves(path), "rf_p", "rf_n", ("rail_i", "rail_q"), ("neg_i", "neg_q"),
+                              "lo_i_p", MESSAGE_HZ, START_S, 1.8)
+
+
+def test_parts_fail_without_a_sign_column(full_scale):
+    code, figures, error = run_parts(full_scale, "--signs", "neg_i", "neg_x")
+    assert code != 0 and not figures and "no column" in error
