@@ -177,7 +177,7 @@ def rail_tracking(waves, rails, signs, reference, start_s, stop_s, logic_high):
     }
 
 
-PARTS = ("rails", "polarity_delay", "polarity_gain", "skew", "branch_gain")
+PARTS = ("rails", "polarity_delay", "polarity_gain", "skew", "branch_gain", "load")
 
 
 def centred_phasors(time, signal, edges):
@@ -197,7 +197,7 @@ def centred_phasors(time, signal, edges):
 
 
 def cycle_record(waves, positive, negative, rails, signs, reference, start_s, stop_s, logic_high):
-    """Output phasor, rails and signs of every inner carrier cycle in the window."""
+    """Output phasors, rails and signs of every inner carrier cycle in the window."""
     time, edges = window_edges(waves, reference, start_s, stop_s)
     if len(edges) < 5:
         raise MeterError(f"only {len(edges)} carrier edges between {start_s:.4g} and {stop_s:.4g} s")
@@ -207,35 +207,41 @@ def cycle_record(waves, positive, negative, rails, signs, reference, start_s, st
         "centres": 0.5 * (inner[:-1] + inner[1:]),
         "carrier_hz": (len(edges) - 1) / (edges[-1] - edges[0]),
         "output": centred_phasors(time, signal, edges),
+        "one_cycle": phasors(time, signal, edges)[1:-1],
         "flip": np.zeros(len(inner) - 1, dtype=bool),
     }
     for branch, rail, sign in zip("iq", rails, signs):
         record[f"rail_{branch}"] = cycle_means(time, column(waves, rail), inner)
         record[f"negative_{branch}"] = cycle_means(time, column(waves, sign), inner) > logic_high / 2
 
-        # A flip taints its own cycle and the two whose windows reach into it
+        # The output flips up to a cycle after the sign line, behind the mux and the
+        # half bridge, and the Hann window reaches one cycle either side.
         flips = level_crossings(time, column(waves, sign), logic_high / 2)
         held = np.searchsorted(inner, flips[(flips >= edges[0]) & (flips < edges[-1])], side="right") - 1
-        for offset in (-1, 0, 1):
+        for offset in (-1, 0, 1, 2):
             record["flip"][np.clip(held + offset, 0, len(inner) - 2)] = True
     return record
 
 
-def polarity_columns(record, rail_i, rail_q):
-    """Rails laid out as one column for each of I+, I-, Q+ and Q-."""
+def model_columns(record, rail_i, rail_q):
+    """Rails laid out for the six gains: I+, I-, Q+, Q-, then I and Q against the other branch's sign."""
     negative_i, negative_q = record["negative_i"], record["negative_q"]
-    return np.column_stack([rail_i * ~negative_i, rail_i * negative_i, rail_q * ~negative_q, rail_q * negative_q])
+    sign_i, sign_q = 1 - 2 * negative_i, 1 - 2 * negative_q
+    return np.column_stack([rail_i * ~negative_i, rail_i * negative_i, rail_q * ~negative_q, rail_q * negative_q,
+                            rail_i * sign_q, rail_q * sign_i])
 
 
 def fit_polarities(record):
-    """Complex gain of I+, I-, Q+ and Q- from the output phasor against the rails.
+    """Complex gains of the cycle model from the output phasors against the rails.
 
-    A cycle is modelled as p = a(sign I) rail_i + b(sign Q) rail_q. Cycles that hold
-    a sign flip are left out, because their branch runs on both chains in turn.
+    A cycle is modelled as p = a(sign I) rail_i + b(sign Q) rail_q, and each branch
+    also gets a term that turns with the sign of I times Q. The two bridge ends see
+    conjugate loads that swap with that sign, so their switch nodes commutate
+    differently in alternate quadrants. Cycles near a sign flip are left out.
     """
-    columns = polarity_columns(record, record["rail_i"], record["rail_q"])
+    columns = model_columns(record, record["rail_i"], record["rail_q"])
     used = ~record["flip"]
-    if np.any(columns[used].std(axis=0) == 0) or np.linalg.matrix_rank(columns[used]) < 4:
+    if np.linalg.matrix_rank(columns[used]) < columns.shape[1]:
         raise MeterError("the window must hold cycles of every sign of I and Q to fit the four polarities")
     gains, *_ = np.linalg.lstsq(columns[used], record["output"][used], rcond=None)
     error = record["output"][used] - columns[used] @ gains
@@ -249,18 +255,22 @@ def branch_phasor(positive, negative):
 
 
 def branch_errors(gains, carrier_hz):
-    """Delay and gain between the polarities of each branch, and skew and gain between the branches.
+    """Delay and gain between the polarities of each branch, between the branches and between the loads.
 
-    Delays are of the inverted chain against the positive one, and of Q against a
-    quarter period after I, positive when late.
+    Delays are of the inverted chain against the positive one, of Q against a
+    quarter period after I, and of a branch with I times Q positive against negative,
+    each positive when late.
     """
     omega = 2 * np.pi * carrier_hz
-    positive_i, negative_i, positive_q, negative_q = gains
+    positive_i, negative_i, positive_q, negative_q, load_i, load_q = gains
     errors = {}
-    for branch, positive, negative in (("i", positive_i, negative_i), ("q", positive_q, negative_q)):
+    for branch, positive, negative, load in (("i", positive_i, negative_i, load_i), ("q", positive_q, negative_q, load_q)):
         ratio = -negative / positive
         errors[f"polarity_delay_{branch}_s"] = -np.angle(ratio) / omega
         errors[f"polarity_gain_{branch}_db"] = 20 * np.log10(np.abs(ratio))
+        share = load / branch_phasor(positive, negative)
+        errors[f"load_delay_{branch}_s"] = -np.angle((1 + share) / (1 - share)) / omega
+        errors[f"load_gain_{branch}_db"] = 20 * np.log10(np.abs((1 + share) / (1 - share)))
     between = branch_phasor(positive_q, negative_q) / branch_phasor(positive_i, negative_i)
     errors["iq_skew_s"] = -(np.angle(between) - math.copysign(np.pi / 2, np.angle(between))) / omega
     errors["branch_gain_db"] = 20 * np.log10(np.abs(between))
@@ -268,7 +278,7 @@ def branch_errors(gains, carrier_hz):
 
 
 def remove_errors(gains, kept):
-    """The four gains with every error part not in kept set to its ideal."""
+    """The six gains with every error part not in kept set to its ideal."""
     gains = np.array(gains, dtype=complex)
     for first in (0, 2):
         positive, negative = gains[first], gains[first + 1]
@@ -285,6 +295,8 @@ def remove_errors(gains, kept):
         gains[2:] *= np.exp(1j * (math.copysign(np.pi / 2, np.angle(between)) - np.angle(between)))
     if "branch_gain" not in kept:
         gains[2:] /= np.abs(between)
+    if "load" not in kept:
+        gains[4:] = 0.0
     return gains
 
 
@@ -295,10 +307,13 @@ def ideal_rails(record, message_hz, start_s):
     return level * np.abs(np.cos(theta)), level * np.abs(np.sin(theta))
 
 
-def predicted_ripple(record, gains, kept, message_hz, start_s):
-    """Ripple of the fitted cycle model with only the error parts in kept."""
+def predicted(record, gains, kept, message_hz, start_s):
+    """Amplitude of every cycle in the fitted model with only the error parts in kept."""
     rails = (record["rail_i"], record["rail_q"]) if "rails" in kept else ideal_rails(record, message_hz, start_s)
-    amplitude = np.abs(polarity_columns(record, *rails) @ remove_errors(gains, kept))
+    return np.abs(model_columns(record, *rails) @ remove_errors(gains, kept))
+
+
+def ripple_db(amplitude):
     return 20 * np.log10(amplitude.max() / amplitude.min())
 
 
@@ -307,26 +322,34 @@ def ripple_parts(waves, positive, negative, rails, signs, reference, message_hz,
 
     Each part is given twice: the ripple of the model with that part removed and all
     others kept, and with that part alone. The parts do not add, because the ripple
-    is a peak to peak over cycles that each part hits in different places.
+    is a peak to peak over cycles that each part hits in different places. The model
+    cannot see the cycle in which a branch changes polarity, so that cycle's own dip
+    below the model, in the one-cycle phasor that the ripple is taken from, is given
+    apart, with the ripple of the cycles away from the flips.
     """
     record = cycle_record(waves, positive, negative, rails, signs, reference, start_s, start_s + 1.0 / message_hz,
                           logic_high)
     gains, residual = fit_polarities(record)
     errors = branch_errors(gains, record["carrier_hz"])
-    figures = {
-        "polarity_delay_i_ps": 1e12 * errors["polarity_delay_i_s"],
-        "polarity_delay_q_ps": 1e12 * errors["polarity_delay_q_s"],
-        "iq_skew_ps": 1e12 * errors["iq_skew_s"],
-        "polarity_gain_i_db": errors["polarity_gain_i_db"],
-        "polarity_gain_q_db": errors["polarity_gain_q_db"],
-        "branch_gain_db": errors["branch_gain_db"],
+    model = predicted(record, gains, set(PARTS), message_hz, start_s)
+    measured = np.abs(record["one_cycle"])
+    away = ~record["flip"]
+    figures = {}
+    for name, value in errors.items():
+        if name.endswith("_s"):
+            figures[name[:-2] + "_ps"] = 1e12 * value
+        else:
+            figures[name] = value
+    figures |= {
         "fit_residual_pct": 100 * residual,
-        "ripple_model_db": predicted_ripple(record, gains, set(PARTS), message_hz, start_s),
+        "ripple_model_db": ripple_db(model),
+        "ripple_between_flips_db": ripple_db(measured[away]),
+        "flip_dip_db": np.max(20 * np.log10(model[~away] / measured[~away])),
     }
     for part in PARTS:
         others = set(PARTS) - {part}
-        figures[f"ripple_without_{part}_db"] = predicted_ripple(record, gains, others, message_hz, start_s)
-        figures[f"ripple_{part}_alone_db"] = predicted_ripple(record, gains, {part}, message_hz, start_s)
+        figures[f"ripple_without_{part}_db"] = ripple_db(predicted(record, gains, others, message_hz, start_s))
+        figures[f"ripple_{part}_alone_db"] = ripple_db(predicted(record, gains, {part}, message_hz, start_s))
     return figures
 
 

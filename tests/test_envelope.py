@@ -26,11 +26,11 @@ def square(phase_cycles, duty):
 
 
 def bridge(stop_s=START_S + 1 / MESSAGE_HZ + 1e-9, rail=0.7, duty=0.5, swap=False, gain_q=1.0, dip_at=None,
-           delay_i_s=0.0, delay_q_s=0.0, skew_s=0.0):
+           delay_i_s=0.0, delay_q_s=0.0, skew_s=0.0, load_i_s=0.0):
     """Quadrature bridge output: I on rf_p, Q on rf_n, sign by carrier polarity.
 
-    delay_i_s and delay_q_s hold back the inverted carrier of each branch, and
-    skew_s holds back both Q carriers.
+    delay_i_s and delay_q_s hold back the inverted carrier of each branch, skew_s
+    holds back both Q carriers, and load_i_s holds back I where I times Q is positive.
     """
     time = np.arange(0.0, stop_s, STEP_S)
     theta = 2 * np.pi * MESSAGE_HZ * (time - START_S)
@@ -41,7 +41,7 @@ def bridge(stop_s=START_S + 1 / MESSAGE_HZ + 1e-9, rail=0.7, duty=0.5, swap=Fals
     if dip_at is not None:
         envelope_scale -= 0.3 * np.exp(-(((time - dip_at) / 2e-9) ** 2))
     carrier = CARRIER_HZ * (time + STEP_S / 2)
-    late_i = CARRIER_HZ * delay_i_s * (i_part < 0)
+    late_i = CARRIER_HZ * (delay_i_s * (i_part < 0) + load_i_s * (i_part * q_part > 0))
     late_q = CARRIER_HZ * (skew_s + delay_q_s * (q_part < 0))
     rail_i = rail * envelope_scale * np.abs(i_part)
     rail_q = gain_q * rail * envelope_scale * np.abs(q_part)
@@ -164,8 +164,9 @@ def test_polarity_delays_and_skew_are_recovered(tmp_path):
     assert figures["polarity_delay_q_ps"] == pytest.approx(-4.0, abs=0.1)
     # The skew is taken between the branches halfway between their polarities.
     assert figures["iq_skew_ps"] == pytest.approx(3.0 - 4.0 / 2 - 6.0 / 2, abs=0.1)
-    for name in ("polarity_gain_i_db", "polarity_gain_q_db", "branch_gain_db"):
+    for name in ("polarity_gain_i_db", "polarity_gain_q_db", "branch_gain_db", "load_gain_i_db", "load_gain_q_db"):
         assert abs(figures[name]) < 0.01
+    assert abs(figures["load_delay_i_ps"]) < 0.1 and abs(figures["load_delay_q_ps"]) < 0.1
     assert figures["ripple_rails_alone_db"] < 0.01
     assert figures["ripple_without_polarity_delay_db"] < figures["ripple_model_db"] - 0.1
     assert figures["ripple_model_db"] == pytest.approx(figures["ripple_db"], abs=0.1)
@@ -178,6 +179,19 @@ def test_skew_alone_sets_the_ripple(tmp_path):
     error = math.sin(2 * math.pi * CARRIER_HZ * 3e-12)
     assert figures["ripple_skew_alone_db"] == pytest.approx(10 * math.log10((1 + error) / (1 - error)), abs=0.02)
     assert figures["ripple_without_skew_db"] < 0.01
+
+
+def test_load_delay_is_kept_apart_from_the_polarities(tmp_path):
+    path = write(tmp_path / "load.txt", *bridge(load_i_s=3e-12))
+    _, figures, _ = run_parts(path)
+    assert figures["load_delay_i_ps"] == pytest.approx(3.0, abs=0.1)
+    assert abs(figures["load_delay_q_ps"]) < 0.1
+    for name in ("polarity_delay_i_ps", "polarity_delay_q_ps"):
+        assert abs(figures[name]) < 0.1
+    # Half the load delay sits in the skew, because it is taken across all four quadrants.
+    assert figures["iq_skew_ps"] == pytest.approx(-1.5, abs=0.1)
+    assert figures["ripple_load_alone_db"] > 0.1
+    assert figures["ripple_without_load_db"] == pytest.approx(figures["ripple_skew_alone_db"], abs=0.02)
 
 
 def test_rail_dip_is_put_on_the_rails(tmp_path):
