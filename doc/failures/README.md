@@ -1,6 +1,6 @@
 # Design failures
 
-Each note here gives one failure met while the design was built, its cause and its fix (or what is left open). Every figure in these notes comes from schematic simulation in ngspice with the PDK's models, junction areas and estimated wire loads, in the block testbench, scratch deck or whole-circuit testbench that the note names. Nothing here comes from the model or from an extracted layout, because neither exists yet.
+Each note here gives one failure met while the design was built, its cause and its fix (or what is left open). Every figure in these notes comes from schematic simulation in ngspice with the PDK's models, junction areas and estimated wire loads, in the block testbench, scratch deck or whole-circuit testbench that the note names. Nothing here comes from the model or from an extracted layout, because neither exists yet. The note on the envelope meter is the exception, as its figures come from the synthetic waveforms of the meter's own tests.
 
 | Block | Notes |
 |---|---|
@@ -10,3 +10,4 @@ Each note here gives one failure met while the design was built, its cause and i
 | Half bridge | `predriver-first-stage-fanout`, `predriver-path-balance`, `predriver-shoot-through`, `predriver-interlock-cycle-time`, `tap-complement-skew` |
 | Detector and phase XOR | `detector-driver-resistance`, `detector-kickback`, `detector-latch-hysteresis`, `xor-pulse-resolution` |
 | Power-down | `powerdown-pfet-leakage`, `powerdown-unknown-at-operating-point` |
+| Envelope meter | `meter-one-cycle-polarity-fit` |
