@@ -181,9 +181,10 @@ PARTS = ("rails", "polarity_delay", "polarity_gain", "skew", "branch_gain", "loa
 
 
 def centred_phasors(time, signal, edges):
-    """Complex fundamental of each inner cycle, through a Hann window from the centre of the cycle before to the centre of the cycle after.
+    """Complex fundamental of each inner cycle, through a two-cycle Hann window.
 
-    The fit takes these in place of the one-cycle phasors, because in a one-cycle
+    The window runs from the centre of the cycle before to the centre of the cycle
+    after. The fit takes these in place of the one-cycle phasors, because in a one-cycle
     window the slope of one branch's rail leaks into the other branch's direction,
     which reads as 0.05 dB of branch gain on an ideal bridge.
     """
