@@ -145,4 +145,4 @@ in `signoff/`):
 | `tb/` | Logic testbenches. |
 | `tests/` | Unit tests of the meter, test inputs in `tests/cases/`, and the planted faults in `tests/faults/`. |
 | `signoff/` | Sign-off configuration, the locked limits, and the pending list. |
-| `doc/` | The datasheet, the design review, the crossings, the trim range analyses and the notes on design failures. |
+| `doc/` | The datasheet, the design review, the crossings, the trim range analyses, the parts of the untrimmed ripple and the notes on design failures. |
