@@ -70,7 +70,10 @@ def message(stop, start, static_deg=None, scale=FULL_SCALE_V, step=0.25e-9):
             return math.radians(static_deg)
         return 2 * math.pi * MESSAGE_HZ * max(time - start, 0.0)
 
+    # A static input gets only its end points, because ngspice cuts the step at every PWL point.
     times = [index * step for index in range(int(round(stop / step)) + 1)]
+    if static_deg is not None:
+        times = [0.0, stop]
     magnitude_i = [(time, scale * abs(math.cos(angle(time)))) for time in times]
     magnitude_q = [(time, scale * abs(math.sin(angle(time)))) for time in times]
     signs_i, signs_q = [], []

@@ -6,8 +6,11 @@ from pathlib import Path
 import incora_bench as bench
 
 RELEASE_S = 10e-9
-WAKE_STOP_S = 80e-9
-REFERENCE_STOP_S = 30e-9
+# A wake slower than about 44 ns leaves less than the 20 ns of hold that the settle
+# figure needs, and so fails the bench.
+WAKE_STOP_S = 75e-9
+REFERENCE_STOP_S = 20e-9
+FINAL_FROM_S = 10e-9
 # Codes other than mid code, loaded before power-down and kept through it
 STORED_CODES = int("10001" * 5, 2)
 
@@ -32,7 +35,7 @@ def main():
 
     # Final value from a run that starts powered up
     (centres, amplitude), reference_seconds = amplitudes(folder, "reference", REFERENCE_STOP_S, None)
-    final = amplitude[centres >= REFERENCE_STOP_S - 20e-9].mean()
+    final = amplitude[centres >= FINAL_FROM_S].mean()
 
     (centres, amplitude), wake_seconds = amplitudes(folder, "wake", WAKE_STOP_S, RELEASE_S)
     settle = bench.envelope.settle_time(centres, amplitude, final, RELEASE_S)

@@ -84,7 +84,7 @@ push-pull follower output stage before it was built added cases 19 to 25.
      - The wake run and 30 whole-circuit duty samples were not budgeted in
        CPU time.
      - medium
-     - The wake record stops at 80 ns and a wake-up that has not settled
+     - The wake record stops at 75 ns and a wake-up that has not settled
        within it fails the bench, duty samples run on one chain and the
        detector, and every whole-circuit bench prints its CPU seconds.
      - Figure ``cpu_s`` of benches ``envelope``, ``wake`` and ``powerdown``.

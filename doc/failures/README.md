@@ -10,3 +10,4 @@ Each note here gives one failure met while the design was built, its cause and i
 | Half bridge | `predriver-first-stage-fanout`, `predriver-path-balance`, `predriver-shoot-through`, `predriver-interlock-cycle-time`, `tap-complement-skew` |
 | Detector and phase XOR | `detector-driver-resistance`, `detector-kickback`, `detector-latch-hysteresis`, `xor-pulse-resolution` |
 | Power-down | `powerdown-pfet-leakage`, `powerdown-unknown-at-operating-point` |
+| Whole-circuit benches | `bench-envelope-step-limit`, `bench-powerdown-short-record` |
