@@ -24,13 +24,13 @@ CONTROL = f"""set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(lo_i_p) v(mag_i) v(neg_i) v(neg_q) v(xtop.rail_i) v(xtop.rail_q)
 + {" ".join(f"i(v{name}) v({name})" for name in GROUPS)} i(vvbias)
-+ i(vlo_i_p) i(vlo_i_n) i(vlo_q_p) i(vlo_q_n)
++ i(blo_i_p) i(blo_i_n) i(blo_q_p) i(blo_q_n)
 + v(lo_i_p_source) v(lo_i_n_source) v(lo_q_p_source) v(lo_q_n_source)
 tran 5p {STOP_S:g}
 {chr(10).join(f"meas tran idd_{name} avg i(v{name}) {WINDOW}" for name in GROUPS)}
 {chr(10).join(f"meas tran ripple_{name} pp v({name}) {WINDOW}" for name in GROUPS)}
 meas tran idd_bias avg i(vvbias) {WINDOW}
-let p_lo = -(v(lo_i_p_source)*i(vlo_i_p) + v(lo_i_n_source)*i(vlo_i_n) + v(lo_q_p_source)*i(vlo_q_p) + v(lo_q_n_source)*i(vlo_q_n))
+let p_lo = -(v(lo_i_p_source)*i(blo_i_p) + v(lo_i_n_source)*i(blo_i_n) + v(lo_q_p_source)*i(blo_q_p) + v(lo_q_n_source)*i(blo_q_n))
 meas tran p_lo_w avg p_lo {WINDOW}
 meas tran mag_full_scale find v(mag_i) at={START_S:g}
 wrdata waves.txt v(rf_p) v(rf_n) v(lo_i_p) v(xtop.rail_i) v(xtop.rail_q) v(neg_i) v(neg_q)"""

@@ -110,9 +110,14 @@ def top(stop, start=10e-9, static_deg=None, pd_release=None, codes=MID_CODES, po
         "",
         "* LO phases through a divider's output resistance",
     ]
+    # The phases are trapezoids in behavioural sources rather than pulse sources, because
+    # ngspice drops to first order and cuts the step to a tenth at every corner of a pulse.
+    # The 5 ps step limit of tran 5p still puts five timepoints on each 25 ps edge.
     for name, quarter in (("lo_i_p", 0), ("lo_q_p", 1), ("lo_i_n", 2), ("lo_q_n", 3)):
-        lines += [f"v{name} {name}_source 0 pulse(0 {{vdd}} {quarter * period / 4:.6g} {edge:g} {edge:g} "
-                  f"{period / 2 - edge:.6g} {period:.6g})",
+        delay = f"{quarter * period / 4:.6g}"
+        phase = f"(time-{delay}-{period:.6g}*floor((time-{delay})/{period:.6g}))"
+        level = f"min(min({phase}/{edge:g}, 1), ({period / 2 + edge:.6g}-{phase})/{edge:g})"
+        lines += [f"b{name} {name}_source 0 v = time < {delay} ? 0 : {{vdd}}*max(0, {level})",
                   f"r{name} {name}_source {name} 100"]
 
     magnitude_i, magnitude_q, (negative_i, signs_i), (negative_q, signs_q) = message(stop, start, static_deg, magnitude)

@@ -28,3 +28,5 @@ The magnitude PWLs put a breakpoint every 0.25 ns, and ngspice cuts the step to 
 ## Why neither was kept
 
 Neither saved CPU time, so the envelope deck keeps `tran 5p` and the sampled magnitudes. A static magnitude does lose its inner PWL points, because there the points change nothing.
+
+The steps were set by the four LO pulse sources instead. Their 16 corners a carrier period are breakpoints, and ngspice drops to first order and cuts the step to a tenth at each one. The benches now make the same trapezoids in behavioural sources, which set no breakpoints, and the 5 ps limit still puts five timepoints on each 25 ps edge.
