@@ -107,6 +107,12 @@ the `powerdown` bench 620 at ff. That run took 32.1 minutes of wall time and 197
 CPU minutes, with other simulations sharing the machine's 8 cores. The earlier
 design's runs took 327 to 370 seconds an envelope and 138 to 155 CPU minutes in
 all, so the present benches are over the 150 CPU minutes that CI is budgeted.
+Since then the LO phases are trapezoids in behavioural sources, which set no
+breakpoints, and the wake bench runs a 20 ns reference and a 75 ns wake record. In
+`signoff sim` runs on the schematic, on a machine whose cores were all busy, bench
+`envelope` at tt_27C_1v80 took 177604 Newton iterations and 993 CPU seconds on
+38d8aa4 against 226775 and 1363 on e4c0f55, and bench `wake` at ff_85C_1v89 took
+144627 and 803 against 219336 and 1260, with the same settle time of 40.2 ns.
 
 ## Getting started
 

@@ -21,4 +21,4 @@ In 2 ns bins the total still swings by about 0.3 uA between 60 and 80 ns, so the
 
 The 60 ns record read 12.5 uA against 11.1 uA, so the bench keeps its 80 ns record. A record of 75 ns moves the figure by at most 0.06 uA but saves only about 6 % of the bench, which we did not think worth a less settled reading.
 
-The quiescent circuit still takes 449 accepted timepoints a nanosecond (35937 in 80 ns), almost as many as the switching envelope run. Each of the 16 edge corners of the four LO pulses in a carrier period is a breakpoint, at which ngspice drops to first order and cuts the step to a tenth.
+The quiescent circuit took 449 accepted timepoints a nanosecond (35937 in 80 ns), almost as many as the switching envelope run, because each of the 16 corners of the four LO pulses in a carrier period is a breakpoint. With the LO phases as behavioural trapezoids the full-scale run took 18747 timepoints and 65990 Newton iterations against 105149, and read 11.0733 uA against 11.0735 uA (same corner and deck otherwise).
