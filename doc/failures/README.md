@@ -11,3 +11,4 @@ Each note here gives one failure met while the design was built, its cause and i
 | Detector and phase XOR | `detector-driver-resistance`, `detector-kickback`, `detector-latch-hysteresis`, `xor-pulse-resolution` |
 | Power-down | `powerdown-pfet-leakage`, `powerdown-unknown-at-operating-point` |
 | Envelope meter | `meter-one-cycle-polarity-fit` |
+| Whole-circuit benches | `bench-envelope-step-limit`, `bench-powerdown-short-record` |
