@@ -24,13 +24,13 @@ CONTROL = f"""set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(lo_i_p) v(mag_i) v(neg_i) v(neg_q) v(xtop.rail_i) v(xtop.rail_q)
 + {" ".join(f"i(v{name}) v({name})" for name in GROUPS)} i(vvbias)
-+ i(vlo_i_p) i(vlo_i_n) i(vlo_q_p) i(vlo_q_n)
++ i(blo_i_p) i(blo_i_n) i(blo_q_p) i(blo_q_n)
 + v(lo_i_p_source) v(lo_i_n_source) v(lo_q_p_source) v(lo_q_n_source)
 tran 5p {STOP_S:g}
 {chr(10).join(f"meas tran idd_{name} avg i(v{name}) {WINDOW}" for name in GROUPS)}
 {chr(10).join(f"meas tran ripple_{name} pp v({name}) {WINDOW}" for name in GROUPS)}
 meas tran idd_bias avg i(vvbias) {WINDOW}
-let p_lo = -(v(lo_i_p_source)*i(vlo_i_p) + v(lo_i_n_source)*i(vlo_i_n) + v(lo_q_p_source)*i(vlo_q_p) + v(lo_q_n_source)*i(vlo_q_n))
+let p_lo = -(v(lo_i_p_source)*i(blo_i_p) + v(lo_i_n_source)*i(blo_i_n) + v(lo_q_p_source)*i(blo_q_p) + v(lo_q_n_source)*i(blo_q_n))
 meas tran p_lo_w avg p_lo {WINDOW}
 meas tran mag_full_scale find v(mag_i) at={START_S:g}
 wrdata waves.txt v(rf_p) v(rf_n) v(lo_i_p) v(xtop.rail_i) v(xtop.rail_q) v(neg_i) v(neg_q)"""
@@ -56,6 +56,8 @@ def main():
     meter = bench.envelope.measure(waves, "rf_p", "rf_n", "lo_i_p", bench.MESSAGE_HZ, START_S)
     rails = bench.envelope.rail_tracking(waves, ("xtop.rail_i", "xtop.rail_q"), ("neg_i", "neg_q"), "lo_i_p",
                                          START_S, START_S + 1 / bench.MESSAGE_HZ, vdd)
+    parts = bench.envelope.ripple_parts(waves, "rf_p", "rf_n", ("xtop.rail_i", "xtop.rail_q"), ("neg_i", "neg_q"),
+                                        "lo_i_p", bench.MESSAGE_HZ, START_S, vdd)
 
     current = {name: -found[f"idd_{name}"] for name in GROUPS}
     analog_a = sum(value for name, value in current.items() if name != "vccd")
@@ -78,6 +80,7 @@ def main():
         "mag_full_scale_v": found["mag_full_scale"],
     }
     figures |= {name: value for name, value in meter.items() if name.startswith("envelope_")}
+    figures |= parts
     figures["cpu_s"] = seconds
     bench.report(figures)
 

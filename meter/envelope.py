@@ -177,6 +177,183 @@ def rail_tracking(waves, rails, signs, reference, start_s, stop_s, logic_high):
     }
 
 
+PARTS = ("rails", "polarity_delay", "polarity_gain", "skew", "branch_gain", "load")
+
+
+def centred_phasors(time, signal, edges):
+    """Complex fundamental of each inner cycle, through a two-cycle Hann window.
+
+    The window runs from the centre of the cycle before to the centre of the cycle
+    after. The fit takes these in place of the one-cycle phasors, because in a one-cycle
+    window the slope of one branch's rail leaks into the other branch's direction,
+    which reads as 0.05 dB of branch gain on an ideal bridge.
+    """
+    grid = (np.arange(2 * SAMPLES_PER_CYCLE) + 0.5) / (2 * SAMPLES_PER_CYCLE)
+    window = 1.0 - np.cos(2 * np.pi * grid)
+    centres = 0.5 * (edges[:-1] + edges[1:])
+    samples = np.array([np.interp(start + grid * (stop - start), time, signal)
+                        for start, stop in zip(centres[:-2], centres[2:])])
+    # The window opens half a cycle after a rising edge.
+    return -2.0 * (window * samples * np.exp(-4j * np.pi * grid)).mean(axis=1)
+
+
+def cycle_record(waves, positive, negative, rails, signs, reference, start_s, stop_s, logic_high):
+    """Output phasors, rails and signs of every inner carrier cycle in the window."""
+    time, edges = window_edges(waves, reference, start_s, stop_s)
+    if len(edges) < 5:
+        raise MeterError(f"only {len(edges)} carrier edges between {start_s:.4g} and {stop_s:.4g} s")
+    signal = column(waves, positive) - (column(waves, negative) if negative else 0.0)
+    inner = edges[1:-1]
+    record = {
+        "centres": 0.5 * (inner[:-1] + inner[1:]),
+        "carrier_hz": (len(edges) - 1) / (edges[-1] - edges[0]),
+        "output": centred_phasors(time, signal, edges),
+        "one_cycle": phasors(time, signal, edges)[1:-1],
+        "flip": np.zeros(len(inner) - 1, dtype=bool),
+    }
+    for branch, rail, sign in zip("iq", rails, signs):
+        record[f"rail_{branch}"] = cycle_means(time, column(waves, rail), inner)
+        record[f"negative_{branch}"] = cycle_means(time, column(waves, sign), inner) > logic_high / 2
+
+        # The output flips up to a cycle after the sign line, behind the mux and the
+        # half bridge, and the Hann window reaches one cycle either side.
+        flips = level_crossings(time, column(waves, sign), logic_high / 2)
+        held = np.searchsorted(inner, flips[(flips >= edges[0]) & (flips < edges[-1])], side="right") - 1
+        for offset in (-1, 0, 1, 2):
+            record["flip"][np.clip(held + offset, 0, len(inner) - 2)] = True
+    return record
+
+
+def model_columns(record, rail_i, rail_q):
+    """Rails laid out for the six gains: I+, I-, Q+, Q-, then I and Q against the other branch's sign."""
+    negative_i, negative_q = record["negative_i"], record["negative_q"]
+    sign_i, sign_q = 1 - 2 * negative_i, 1 - 2 * negative_q
+    return np.column_stack([rail_i * ~negative_i, rail_i * negative_i, rail_q * ~negative_q, rail_q * negative_q,
+                            rail_i * sign_q, rail_q * sign_i])
+
+
+def fit_polarities(record):
+    """Complex gains of the cycle model from the output phasors against the rails.
+
+    A cycle is modelled as p = a(sign I) rail_i + b(sign Q) rail_q, and each branch
+    also gets a term that turns with the sign of I times Q. The two bridge ends see
+    conjugate loads that swap with that sign, so their switch nodes commutate
+    differently in alternate quadrants. Cycles near a sign flip are left out.
+    """
+    columns = model_columns(record, record["rail_i"], record["rail_q"])
+    used = ~record["flip"]
+    if np.linalg.matrix_rank(columns[used]) < columns.shape[1]:
+        raise MeterError("the window must hold cycles of every sign of I and Q to fit the four polarities")
+    gains, *_ = np.linalg.lstsq(columns[used], record["output"][used], rcond=None)
+    error = record["output"][used] - columns[used] @ gains
+    residual = np.sqrt(np.mean(np.abs(error) ** 2) / np.mean(np.abs(record["output"][used]) ** 2))
+    return gains, residual
+
+
+def branch_phasor(positive, negative):
+    """Gain of a branch halfway between its two polarities, in magnitude and phase."""
+    return positive * np.sqrt(-negative / positive)
+
+
+def branch_errors(gains, carrier_hz):
+    """Delay and gain between the polarities of each branch, between the branches and between the loads.
+
+    Delays are of the inverted chain against the positive one, of Q against a
+    quarter period after I, and of a branch with I times Q positive against negative,
+    each positive when late.
+    """
+    omega = 2 * np.pi * carrier_hz
+    positive_i, negative_i, positive_q, negative_q, load_i, load_q = gains
+    errors = {}
+    for branch, positive, negative, load in (("i", positive_i, negative_i, load_i), ("q", positive_q, negative_q, load_q)):
+        ratio = -negative / positive
+        errors[f"polarity_delay_{branch}_s"] = -np.angle(ratio) / omega
+        errors[f"polarity_gain_{branch}_db"] = 20 * np.log10(np.abs(ratio))
+        share = load / branch_phasor(positive, negative)
+        errors[f"load_delay_{branch}_s"] = -np.angle((1 + share) / (1 - share)) / omega
+        errors[f"load_gain_{branch}_db"] = 20 * np.log10(np.abs((1 + share) / (1 - share)))
+    between = branch_phasor(positive_q, negative_q) / branch_phasor(positive_i, negative_i)
+    errors["iq_skew_s"] = -(np.angle(between) - math.copysign(np.pi / 2, np.angle(between))) / omega
+    errors["branch_gain_db"] = 20 * np.log10(np.abs(between))
+    return errors
+
+
+def remove_errors(gains, kept):
+    """The six gains with every error part not in kept set to its ideal."""
+    gains = np.array(gains, dtype=complex)
+    for first in (0, 2):
+        positive, negative = gains[first], gains[first + 1]
+        ratio = -negative / positive
+        middle = branch_phasor(positive, negative)
+        if "polarity_delay" not in kept:
+            ratio = np.abs(ratio)
+        if "polarity_gain" not in kept:
+            ratio = np.exp(1j * np.angle(ratio))
+        # Both chains move by half the ratio, so the branch's own phasor stays put.
+        gains[first], gains[first + 1] = middle / np.sqrt(ratio), -middle * np.sqrt(ratio)
+    between = branch_phasor(gains[2], gains[3]) / branch_phasor(gains[0], gains[1])
+    if "skew" not in kept:
+        gains[2:] *= np.exp(1j * (math.copysign(np.pi / 2, np.angle(between)) - np.angle(between)))
+    if "branch_gain" not in kept:
+        gains[2:] /= np.abs(between)
+    if "load" not in kept:
+        gains[4:] = 0.0
+    return gains
+
+
+def ideal_rails(record, message_hz, start_s):
+    """Rails of exactly |cos| and |sin| of the message at the mean measured RSS."""
+    level = np.hypot(record["rail_i"], record["rail_q"]).mean()
+    theta = 2 * np.pi * message_hz * (record["centres"] - start_s)
+    return level * np.abs(np.cos(theta)), level * np.abs(np.sin(theta))
+
+
+def predicted(record, gains, kept, message_hz, start_s):
+    """Amplitude of every cycle in the fitted model with only the error parts in kept."""
+    rails = (record["rail_i"], record["rail_q"]) if "rails" in kept else ideal_rails(record, message_hz, start_s)
+    return np.abs(model_columns(record, *rails) @ remove_errors(gains, kept))
+
+
+def ripple_db(amplitude):
+    return 20 * np.log10(amplitude.max() / amplitude.min())
+
+
+def ripple_parts(waves, positive, negative, rails, signs, reference, message_hz, start_s, logic_high):
+    """Gain and delay of each polarity, and the untrimmed ripple split into its parts.
+
+    Each part is given twice: the ripple of the model with that part removed and all
+    others kept, and with that part alone. The parts do not add, because the ripple
+    is a peak to peak over cycles that each part hits in different places. The model
+    cannot see the cycle in which a branch changes polarity, so that cycle's own dip
+    below the model, in the one-cycle phasor that the ripple is taken from, is given
+    apart, with the ripple of the cycles away from the flips.
+    """
+    record = cycle_record(waves, positive, negative, rails, signs, reference, start_s, start_s + 1.0 / message_hz,
+                          logic_high)
+    gains, residual = fit_polarities(record)
+    errors = branch_errors(gains, record["carrier_hz"])
+    model = predicted(record, gains, set(PARTS), message_hz, start_s)
+    measured = np.abs(record["one_cycle"])
+    away = ~record["flip"]
+    figures = {}
+    for name, value in errors.items():
+        if name.endswith("_s"):
+            figures[name[:-2] + "_ps"] = 1e12 * value
+        else:
+            figures[name] = value
+    figures |= {
+        "fit_residual_pct": 100 * residual,
+        "ripple_model_db": ripple_db(model),
+        "ripple_between_flips_db": ripple_db(measured[away]),
+        "flip_dip_db": np.max(20 * np.log10(model[~away] / measured[~away])),
+    }
+    for part in PARTS:
+        others = set(PARTS) - {part}
+        figures[f"ripple_without_{part}_db"] = ripple_db(predicted(record, gains, others, message_hz, start_s))
+        figures[f"ripple_{part}_alone_db"] = ripple_db(predicted(record, gains, {part}, message_hz, start_s))
+    return figures
+
+
 def settle_time(centres, amplitude, final, release_s, tolerance_db=0.5, hold_s=20e-9):
     """Time from release until the envelope stays within the tolerance of its final value.
 
@@ -206,9 +383,16 @@ def main(argv=None):
     parser.add_argument("--message-hz", type=float, default=10e6)
     parser.add_argument("--start", type=float, default=10e-9, help="start of the message period, s")
     parser.add_argument("--prefix", default="", help="put before every figure name")
+    parser.add_argument("--rails", nargs=2, metavar=("I", "Q"), help="rail columns, to split the ripple by polarity")
+    parser.add_argument("--signs", nargs=2, metavar=("I", "Q"), default=("neg_i", "neg_q"), help="sign columns, high when negative")
+    parser.add_argument("--logic-high", type=float, default=1.8, help="high level of the sign lines, V")
     args = parser.parse_args(argv)
     try:
-        figures = measure(read_waves(args.waves), args.positive, args.negative, args.reference, args.message_hz, args.start)
+        waves = read_waves(args.waves)
+        figures = measure(waves, args.positive, args.negative, args.reference, args.message_hz, args.start)
+        if args.rails:
+            figures |= ripple_parts(waves, args.positive, args.negative, args.rails, args.signs, args.reference,
+                                    args.message_hz, args.start, args.logic_high)
     except MeterError as error:
         print(f"envelope meter: error: {error}", file=sys.stderr)
         return 1
