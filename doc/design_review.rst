@@ -9,6 +9,9 @@ reading of the architecture and the specification added cases 12 to 14. A
 review of the first cut, with its rails, per-cycle envelope and supply current
 by block measured in transient runs, added cases 15 to 18, and a review of the
 push-pull follower output stage before it was built added cases 19 to 25.
+A review of the MOS-unit trim arrays, which replaced the plan's MIM units, and of
+the delayed sign path, given only the requirements and the plan of the change,
+added cases 26 to 30 from its own small simulations.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +225,53 @@ push-pull follower output stage before it was built added cases 19 to 25.
      - The target is a unity-gain frequency of at least 70 MHz, or a sign
        path delayed to the rail's minimum.
      - Bench ``stability`` prints the unity-gain frequency of every case.
+   * - 26
+     - The duty trim's span and step were set at the specification's three
+       corners, but the discharge current's temperature dependence sets both
+       worst cases: the upward span is 4.73 % of the period at fast, -40 C and
+       1.89 V (5.49 % at ff, 85 C), and the largest step is 2.37 ps at slow,
+       85 C and 1.71 V (1.93 ps at ss, -40 C), in the review's own sizing.
+     - medium
+     - None in the chain yet. Those two points are not among the corners or
+       the crossings that the project runs, so both stand on the pending list.
+     - Not covered. Bench ``trim_span`` runs at the three corners and at the
+       crossings of ``make crossings``.
+   * - 27
+     - The chain array's clear plates are held by one weak pfet per group,
+       not one per unit, so a larger group's plate is held less firmly and
+       the step at each major carry grows: 2.37 ps from code 15 to 16 against
+       a mean of 2.01 ps at slow, 85 C and 1.71 V.
+     - medium
+     - The hold pfets scale with their group, as the LO buffer's plate
+       restores already do.
+     - Bench ``trim_span`` (``chain_step`` at ss, ``chain_monotonic``).
+   * - 28
+     - The skew trim's range at fast, -40 C and 1.89 V is about 0.8 of its
+       range at ff, 85 C, and with the I buffer at mid code the Q code
+       reaches only half of it on each side. Five bits with a 1.6 ps step
+       at ss reach at most about 14.5 ps a side at fast and cold.
+     - medium
+     - The row reads the whole span at ff, 85 C (36.1 ps). Whether a reach
+       on each side meets the LO skew, mismatch and layout asymmetry is an
+       open item until the drawn core gives the asymmetry, see the note on
+       the skew range.
+     - Bench ``skew_span`` (``skew_range`` at ff). The reach at fast and cold
+       is not run and stands on the pending list.
+   * - 29
+     - The recharge pfet and the discharge gate's driver set the span but
+       the plan gives no size for them. A 4 um recharge pfet leaves the node
+       at 1.68 V at code 31 and cuts the upward span to 3.45 %.
+     - low
+     - The chain's recharge and discharge devices are sized, and bench
+       ``trim_span`` shows a carrier and a monotonic duty at every code.
+     - Bench ``trim_span`` (``chain_toggles``, ``chain_monotonic``,
+       ``chain_range``).
+   * - 30
+     - A sign path delayed by an RC to the rail's minimum spreads from 1.43
+       to 3.03 ns over the corners for 2.0 ns at tt, about 57 mV of rail at
+       44 mV/ns. The follower's own lag spread must fit in what is left of
+       the 0.1 V at a flip.
+     - low
+     - None needed for the RC. The envelope bench reads the rail at each
+       flip at every corner.
+     - The envelope bench's ``rail_at_flip_v`` and ``ripple_untrimmed_db``.

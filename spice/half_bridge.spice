@@ -3,7 +3,7 @@
 
 * input stage, the load the driver mux is sized for
 * The pfet is 2.5 times the nfet, because at ss and -40 C a 2/4 stage left a short of the rail
-* on the narrow pulses at the top codes and stretched the duty steps.
+* on the narrow pulses at the top codes and stretched the duty steps. It also carries the tap stage.
 xin1n a in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin1p a in vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -12,10 +12,15 @@ xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * shared stage, fanout 3 into both paths
-* 5/16 rather than 6/12, so that b rises about as fast as it falls at ss. The input stage's
-* wider pfet covers the 3 um more on a.
-xs2n b a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xs2p b a vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs2n b a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs2p b a vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* tap stage, beside the shared stage
+* The taps take their own copy of b, so that the tap path can have the fast, balanced
+* edges it needs at ss without moving the power paths' timing. A balanced 5/16 shared
+* stage carried the duty but opened the switch-node crossing to 3.4 ps between loads at ss.
+xs3n bt a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3p bt a vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * high-side path, four stages at fanout 2.3 from b
 * nand with pd_b, pd holds hn high
@@ -63,14 +68,13 @@ cwgl gl vss 30f
 cwrail rail vss 20f
 
 * timing taps
-* gated at b, so that nothing past the gate toggles while cal is low, and taken
-* before the high and low paths split
+* gated at bt, so that nothing past the gate toggles while cal is low
 * Every stage here has a pfet two to five times its nfet and a fanout of about 2. At ss and -40 C the
 * pfet is near threshold, and with slower rising edges the nodes fell short of the rail on the
 * narrow pulses, which doubled the chain's duty steps at the tap.
-xt1n1 tn b t1m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt1n1 tn bt t1m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt1n2 t1m cal vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xt1p1 tn b vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt1p1 tn bt vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * only holds tn high while cal is low
 xt1p2 tn cal vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt2n tq tn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -17,3 +17,7 @@ A 2/8 input stage with a 5/20 shared stage cut the spread added between the mux 
 ## Two-to-six transmission gate
 
 The first buffered split had a 2/6 transmission gate, a 2/6 inverter and 8/28 tap drivers. In bench trim_span at ss (schematic, working tree over e4c0f55 with these sizes) the step met its row at 0.576 % (2.40 ps), with the mid code at 49.61 %. In bench half_bridge_load at ss on the same tree, though, `tap_b` rose 20.8 ps after `tap` fell, and the two taps' duties added up to 94.5 %. With the inverter at 3/12 and the second stages of the split at 4/12 the skew came down to 13.8 ps, but in the scratch copy the tap's mid code was then 49.57 % at ss and 50.69 % at ff, too close to the row's limit at ff. The gate's slow rising edge at ss was the cause. A 2/10 gate removes most of the difference between ss and ff, and 12 um nfets in the tap drivers bring both corners back to the mux output's duty.
+
+## A balanced shared stage for both the taps and the power paths
+
+The tap path first carried the duty by making the shared stage itself balanced at ss (5/16 um against 6/12 um, with a 2/5 um input stage). The chain's largest step at the tap came to 0.58 % at ss in bench trim_span, but in half_bridge_load the spread of the source crossing between loads at ss went from 1.53 ps to 3.36 ps, because the faster rising edge of `b` reaches the low side's turn-off sooner and cuts the gate overlap at the switch node's rising edge from 33.4 ps to 29.9 ps (runs on 04d85d7, schematic). Taking the overlap back with a weaker nor nfet (5 um to 4 um) held the crossing to 0.41 ps at ss but raised the rail power at 0.7 V and 20 ohm by 15 % at tt (6.42 mW against 5.59 mW) in a copy of that bench. So the taps now take their own copy of `b` from a small stage beside the shared stage, which keeps the 6/12 um shared stage and the first cut's switch-node timing. The tap drivers were centred again for it.
