@@ -91,3 +91,21 @@ It cannot trim the rest:
 | Gain between the polarities | a duty code changes the fundamental only in the second order about 50 %, and these gains are within 0.01 dB anyway |
 
 So on the schematic the untrimmed ripple at mid codes is made entirely of parts that the calibration does not reach. Meeting 0.8 dB needs a smaller rail at the flips (or a later flip), while the 1 dB after trim has the LO's errors and mismatch to cover on top of these.
+
+## Sign delay
+
+We tried delaying each driver's sign through a res_high_po and MIM RC and four inverters before the mux and the chain enables. For those runs the envelope bench took the flips, for `rail_at_flip_v` and for the parts, at the delayed sign on each branch's mux, because that is where the carrier changes polarity. The figures below are from the envelope bench on the schematic at mid codes, with no delay at 0dc23e5, a 32 um resistor at 21b7740 and a 38 um resistor at 158896a. The delay was not kept.
+
+| Figure | no delay, tt | no delay, ss | 32 um, tt | 32 um, ss | 32 um, ff | 38 um, tt | 38 um, ss | 38 um, ff |
+|---|---|---|---|---|---|---|---|---|
+| delay, pin to mux (ns) | 0 | 0 | 1.69 to 1.71 | 2.29 to 2.49 | 1.31 to 1.32 | 1.90 to 1.94 | 2.60 to 2.81 | 1.48 to 1.50 |
+| `ripple_untrimmed_db` | 0.847 | 0.410 | 0.940 | 0.907 | 0.629 | 0.455 | 1.109 | 0.871 |
+| `rail_at_flip_v` | 0.068 | 0.063 | 0.053 | 0.075 | 0.049 | 0.038 | 0.075 | 0.046 |
+| `flip_dip_db` | 0.709 | -0.023 | 0.805 | 0.386 | 0.532 | 0.320 | 0.887 | 0.726 |
+| `ripple_between_flips_db` | 0.312 | 0.410 | 0.312 | 0.402 | 0.262 | 0.312 | 0.463 | 0.262 |
+| `ripple_model_db` | 0.355 | 0.466 | 0.355 | 0.502 | 0.314 | 0.357 | 0.558 | 0.315 |
+| `pout_dbm` | 4.04 | 4.00 | 4.04 | 4.00 | 3.70 | 4.05 | 4.00 | 3.70 |
+| `efficiency_pct` | 3.66 | 4.24 | 3.66 | 4.25 | 2.87 | 3.67 | 4.24 | 2.88 |
+| `supply_ripple_mv` | 14.0 | 13.4 | 33.2 | 23.6 | 18.1 | 33.2 | 18.5 | 23.7 |
+
+The RC moves the delay the wrong way for the rail. Where the flip leaves the rail undisturbed, the rail reaches its lowest, about 38 mV, some 1.25 ns after the sign pin at ss and 1.5 to 1.75 ns after it at tt, while the RC's delay is 1.35 to 1.45 times longer at ss than at tt. The 38 um resistor puts the tt flip at the rail's lowest and meets 0.8 dB there, and the same resistor flips 2.6 to 2.8 ns late at ss, where the rail is rising again and the row, met without a delay, is missed. The place in the carrier cycle weighs as much as the rail. With 32 um at tt the rail at the flip fell from 68 to 53 mV and the ripple still rose, and 0.2 ns more delay, about half a carrier cycle, halved it. At ff the 38 um resistor left less rail at the flip than 32 um did (46 against 49 mV) and missed the row, where 32 um met it. The failure note on the sign delay from an RC has the details. A delay that follows the follower's lag, or a flip held to a fixed place in the carrier cycle, is still needed to meet the row at every corner, and neither is built.

@@ -9,6 +9,7 @@ Each note here gives one failure met while the design was built, its cause and i
 | LO buffer | `lo-buffer-duty-at-ss`, `lo-buffer-bottom-plate-array` |
 | Half bridge | `predriver-first-stage-fanout`, `predriver-path-balance`, `predriver-shoot-through`, `predriver-interlock-cycle-time`, `tap-complement-skew`, `tap-path-variants-at-ss` |
 | Detector and phase XOR | `detector-driver-resistance`, `detector-kickback`, `detector-latch-hysteresis`, `xor-pulse-resolution` |
+| Driver | `sign-delay-rc-corners` |
 | Power-down | `powerdown-pfet-leakage`, `powerdown-unknown-at-operating-point` |
 | Envelope meter | `meter-one-cycle-polarity-fit` |
 | Whole-circuit benches | `bench-envelope-step-limit`, `bench-powerdown-short-record` |
