@@ -272,6 +272,9 @@ added cases 26 to 30 from its own small simulations.
        44 mV/ns. The follower's own lag spread must fit in what is left of
        the 0.1 V at a flip.
      - low
-     - None needed for the RC. The envelope bench reads the rail at each
-       flip at every corner.
-     - The envelope bench's ``rail_at_flip_v`` and ``ripple_untrimmed_db``.
+     - The RC delay was built and not kept. Its delay grew at ss while the
+       rail's lag shrank, and the flip's place in the carrier cycle moved
+       the ripple as much as the rail did, so the untrimmed ripple rose to
+       0.91 to 1.11 dB at ss (failure note on the sign delay from an RC).
+     - The envelope bench's ``rail_at_flip_v`` and ``ripple_untrimmed_db``,
+       with the sign taken straight from the pin.
