@@ -77,8 +77,8 @@ xsense_p out timed vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 
 * Each unit is an nfet gate on the node, its source and drain the group's plate.
 * A set bit grounds the plate, so the unit loads the node over its full swing at
-* every corner. A clear bit leaves the plate held near vdda by a long pfet, so it
-* follows the node without forming a channel and the unit adds little more than
+* every corner. A clear bit turns on the group's long pfets, which hold the plate
+* near vdda, so it follows the node without forming a channel and the unit adds little more than
 * its overlap.
 * The units are MOS rather than MIM because a 1 um MIM, the smallest the rules
 * allow, moves 1.75 times between the high and low capacitor corners.
@@ -91,11 +91,13 @@ xs3 b3 t3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=8 ad=0.58 as=0.58 pd=6.3
 xs4 b4 t4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=16 ad=1.16 as=1.16 pd=12.64 ps=12.64
 
 * plate holds
+* One hold a unit, so that a large group's plate is held as firmly as a small one's.
+* A single hold per group made the largest step at ss about a tenth larger.
 xh0 b0 t0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh1 b1 t1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh2 b2 t2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh3 b3 t3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh4 b4 t4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh1 b1 t1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
+xh2 b2 t2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+xh3 b3 t3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+xh4 b4 t4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 
 * units, one instance a group with its count in m
 * Each unit is drawn on its own in the common-centroid grid. The simulator solves a
