@@ -98,10 +98,10 @@ xt8p tp2 tp vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.
 * tap drivers, each into one detector input and the phase xor
 * The gate side drives tap and the inverter side tap_b, since each side has one stage more.
 * These drivers set the tap's mid-code duty. The pfet moves it most at ss and the nfet most at ff,
-* so 12/28 centres it on the mux output's duty at every corner.
-xt5n tap_b tm2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xt5p tap_b tm2 vdda vdda sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-xt6n tap tp2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xt6p tap tp2 vdda vdda sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+* so 7/22 centres it on the mux output's duty at every corner behind the tap stage.
+xt5n tap_b tm2 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.338 ps=14.68
+xt5p tap_b tm2 vdda vdda sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=2 ad=3.19 as=6.38 pd=22.46 ps=44.91
+xt6n tap tp2 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.338 ps=14.68
+xt6p tap tp2 vdda vdda sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=2 ad=3.19 as=6.38 pd=22.46 ps=44.91
 
 .ends half_bridge
