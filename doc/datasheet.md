@@ -19,7 +19,9 @@ drops out. One drives its output high and the other, loaded by a 5-bit array of
 MOS units, drives it low, so the code moves the duty and leaves the rising edge
 alone. The skew trim in the Q buffers uses the same kind of array on their falling
 edges. The half bridge's pre-driver then drives an lvt nfet high
-side (with a minimum pfet beside it) and an nfet low side.
+side (with a minimum pfet beside it) and an nfet low side. Its timing taps take
+their own copy of the pre-driver's shared stage, so that the tap path can be fast
+enough to carry the chain's duty at ss without moving the switch-node timing.
 
 Each rail comes from a super-source follower with a push-pull output. M1 follows
 the magnitude with its source on the rail, a PMOS stage drives the gate of the
