@@ -52,3 +52,14 @@ The follower and the chain were redesigned after these runs, and two crossings w
 | `trim_span`, mid code at the mux (de60141) | ff, 85 C, 1.71 V | 50.23 % |
 
 The follower's dwell floor now keeps M2 conducting in the reverse case, so the loop has a crossover there. The chain keeps its carrier at every code with slow transistors and low passives, and its mid code at the tap misses the 49 to 51 % of the chain-centre row by 0.35 %, through the half bridge's tap path.
+
+## Runs on the new tap path
+
+The half bridge's tap path was then redesigned (its own copy of the shared stage, with faster stages to the taps), and the two slow-transistor, low-passive cases that were still open were run again on 03210f6 (schematic, outside CI).
+
+| Case | Corner | Figure |
+|---|---|---|
+| `trim_span`, mid code at the tap | ss transistors, low passives | 50.07 %, a carrier at every code, largest step 0.50 % |
+| `xor_sign`, `xor_swing` | ss transistors, low passives | 0.81 of the supply |
+
+The chain now holds the chain-centre row at this crossing. The phase XOR swings 0.81 of the supply there, against 0.9 for the row, so that case stays on the open list.
