@@ -29,7 +29,7 @@ that the IP works behind bond wires and its current can be split by group.
 ## Results
 
 Every figure below is from schematic simulation (junction areas and estimated
-wire loads, no layout yet) in a local `signoff run` on commit 625e0c2, whose
+wire loads, no layout yet) in a local `signoff run` on commit 03210f6, whose
 netlists and benches are those of the commit that closes this round, with every
 code at mid code, because the calibration is not built yet. The envelope figures
 come from bench `envelope` (one 10 MHz full-scale quadrature message period after
@@ -41,40 +41,40 @@ causes in `signoff/pending`.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v71 | ff_85C_1v89 | Status |
 |---|---|---|---|---|---|
-| Output phasor turns (`function`) | 0.9 to 1.1 | 0.977 | 0.983 | 0.975 | met |
-| Output fundamental, mean over the message | at least 2 dBm | 4.04 dBm | 4.00 dBm | 3.69 dBm | met |
-| Efficiency, all supply power | at least 3 % | 3.66 % | 4.24 % | 2.87 % | missed at ff |
-| Supply current at full scale | at most 56 mA at tt | 38.4 mA | 34.6 mA | 43.1 mA | met |
+| Output phasor turns (`function`) | 0.9 to 1.1 | 0.977 | 0.982 | 0.974 | met |
+| Output fundamental, mean over the message | at least 2 dBm | 3.98 dBm | 4.02 dBm | 3.63 dBm | met |
+| Efficiency, all supply power | at least 3 % | 3.58 % | 4.20 % | 2.81 % | missed at ff |
+| Supply current at full scale | at most 56 mA at tt | 38.7 mA | 35.0 mA | 43.4 mA | met |
 | Envelope ripple after trim | at most 1 dB | not measured | not measured | not measured | needs the calibration |
 | Wake-up to within 0.5 dB | at most 200 ns | 39.0 ns | 40.2 ns | 40.2 ns | met |
-| Analog power-down current | at most 20 uA at ff | | | 11.1 uA | met |
+| Analog power-down current | at most 20 uA at ff | | | 12.7 uA | met |
 | Follower phase margin | at least 45 deg | 62.3 deg | 69.9 deg | 47.9 deg | met |
 | Calibration time | at most 6.4 us | | | | not built |
 | Model against transistors | at most 0.5 dB | | | | not built |
-| 5 dBm at typical (stretch) | at least 5 dBm | 4.04 dBm | | | missed, gates nothing |
-| Residual duty, mean and 3 sigma (stretch) | within 1 % | -0.75 to 0.25 % | | | met |
+| 5 dBm at typical (stretch) | at least 5 dBm | 3.98 dBm | | | missed, gates nothing |
+| Residual duty, mean and 3 sigma (stretch) | within 1 % | -0.70 to 0.35 % | | | met |
 | Logic reset test, unknown outputs | 0 | 0 | | | met |
 
 The rows that the project adds for its own budgets, from the same run:
 
 | Row | Budget | tt_27C_1v80 | ss_m40C_1v71 | ff_85C_1v89 | Status |
 |---|---|---|---|---|---|
-| Efficiency at mid codes (`efficiency_margin`) | at least 3.4 % | 3.66 % | 4.24 % | 2.87 % | missed at ff |
-| Efficiency, chain codes at 31 | at least 3.4 % | 3.59 % | 3.90 % | 2.83 % | missed at ff |
+| Efficiency at mid codes (`efficiency_margin`) | at least 3.4 % | 3.58 % | 4.20 % | 2.81 % | missed at ff |
+| Efficiency, chain codes at 31 | at least 3.4 % | 3.64 % | 4.03 % | 2.86 % | missed at ff |
 | Rail RSS per carrier cycle, peak to peak | at most 0.4 dB | 0.32 dB | 0.35 dB | 0.25 dB | met |
-| Rail at a sign flip | at most 0.1 V | 0.068 V | 0.063 V | 0.092 V | met |
-| Envelope ripple at mid codes | at most 0.8 dB | 0.85 dB | 0.41 dB | 0.91 dB | missed at tt and ff |
-| Supply ripple at the IP's pins | at most 50 mV | 14.0 mV | 13.4 mV | 17.1 mV | met |
-| Full-scale `mag` input | at most 1.51 V at ss | | 1.463 V | | met |
-| Both followers at full scale | at most 11 mA at tt | 12.2 mA | | | missed |
-| Detectors and XOR outside calibration | at most 0.01 mA at tt | 0.03 uA | | | met |
+| Rail at a sign flip | at most 0.1 V | 0.068 V | 0.064 V | 0.093 V | met |
+| Envelope ripple at mid codes | at most 0.8 dB | 0.79 dB | 0.50 dB | 0.87 dB | missed at ff |
+| Supply ripple at the IP's pins | at most 50 mV | 14.0 mV | 13.5 mV | 18.1 mV | met |
+| Full-scale `mag` input | at most 1.51 V at ss | | 1.461 V | | met |
+| Both followers at full scale | at most 11 mA at tt | 12.3 mA | | | missed |
+| Detectors and XOR outside calibration | at most 0.01 mA at tt | 0.01 uA | | | met |
 | `mag_ref` against the rail's zero | within 5 mV | 0.2 mV | -3.0 mV | -0.8 mV | met |
 | Follower sink at 0.35 V | at least 3 mA | 19.8 mA | 23.9 mA | 13.5 mA | met |
-| Chain duty at mid code, at the tap | 49 to 51 % | 50.0 % | 49.3 % | 50.9 % | met |
+| Chain duty at mid code, at the tap | 49 to 51 % | 50.0 % | 50.6 % | 49.6 % | met |
 | Carrier at every chain code | yes | yes | yes | yes | met |
 | Chain monotonic | yes | yes | yes | yes | met |
-| Chain span | at least 10 % at ff | | | 13.5 % | met |
-| Chain step | at most 0.6 % at ss | | 0.94 % | | missed |
+| Chain span | at least 10 % at ff | | | 11.8 % | met |
+| Chain step | at most 0.6 % at ss | | 0.50 % | | met |
 | Chains and mux, one branch | at most 2.5 mA at tt | 1.31 mA | | | met |
 | Skew step | at most 1.6 ps at ss | | 1.39 ps | | met |
 | Skew span | at least 24 ps at ff | | | 36.1 ps | met |
@@ -82,38 +82,36 @@ The rows that the project adds for its own budgets, from the same run:
 | One LO buffer | at most 0.8 mA at tt | 0.69 mA | | | met |
 | Searches that flip between codes 0 and 31 | 5 of 5 | 5 | 5 | 5 | met |
 | I- and Q- decisions in opposite senses | yes | yes | yes | yes | met |
-| Detector offset, sigma of 30 samples | at most 4 mV at tt | 1.9 mV | | | met |
-| One half bridge with its taps | at most 7 mA at tt | 10.3 mA | | | missed |
+| Detector offset, sigma of 30 samples | at most 4 mV at tt | 2.3 mV | | | met |
+| One half bridge with its taps | at most 7 mA at tt | 10.4 mA | | | missed |
 | High-side switch at a 0.7 V rail | at most 2.5 ohm | 2.83 ohm | 3.04 ohm | 2.70 ohm | missed |
 | Low-side switch | at most 2 ohm | 2.33 ohm | 2.15 ohm | 2.64 ohm | missed |
 | Switch gate load | at most 1.4 pF | 1.64 pF | 1.63 pF | 1.64 pF | missed |
 | Switch node | at most 0.75 pF | 0.53 pF | 0.50 pF | 0.50 pF | met |
-| Switch-node crossing between loads | at most 1.5 ps | 0.11 ps | 1.53 ps | 0.12 ps | missed at ss |
+| Switch-node crossing between loads | at most 1.5 ps | 0.13 ps | 0.85 ps | 0.14 ps | met |
 | Timing taps toggle with `cal` | yes | yes | yes | yes | met |
-| Phase XOR swing | at least 0.9 of supply | 1.03 | not measured | 1.02 | missed at ss |
+| Phase XOR swing | at least 0.9 of supply | 1.04 | 1.01 | 1.03 | met |
 
-At tt the supply current splits into 20.7 mA on `vdda` (the half bridges with
+At tt the supply current splits into 20.9 mA on `vdda` (the half bridges with
 their taps, and the bias), 2.6 mA on `vdda_drv` (chains and muxes), 2.9 mA on
-`vdda_lo` (LO buffers), 0.03 uA on `vdda_det` (detectors and XOR, idle outside
-calibration) and 12.2 mA on `vdda_fol` (followers), with 0.10 mW drawn from the
-four LO inputs. Full scale took `mag_i` = 1.44 V at tt, 1.46 V at ss and 1.40 V
+`vdda_lo` (LO buffers), 0.01 uA on `vdda_det` (detectors and XOR, idle outside
+calibration) and 12.3 mA on `vdda_fol` (followers), with 0.10 mW drawn from the
+four LO inputs. Full scale took `mag_i` = 1.45 V at tt, 1.46 V at ss and 1.40 V
 at ff, each 0.7 V above its `mag_ref`. The crossings of the ranges (`make -j4
-crossings`, outside CI) are recorded in `doc/crossings.md`.
+crossings`, outside CI) are recorded in `doc/crossings.md`, and the parts of the
+untrimmed envelope ripple in `doc/ripple_parts.md`.
 
-Each whole-circuit bench logs its ngspice CPU time. In the run above one
-`envelope` run took 623 to 656 CPU seconds, one `envelope_codes31` run 646 to
-708, one `wake` run (a 30 ns reference and an 80 ns wake record) 587 to 647, and
-the `powerdown` bench 620 at ff. That run took 32.1 minutes of wall time and 197
-CPU minutes, with other simulations sharing the machine's 8 cores. The earlier
-design's runs took 327 to 370 seconds an envelope and 138 to 155 CPU minutes in
-all, so the present benches are over the 150 CPU minutes that CI is budgeted.
-Since then the LO phases are trapezoids in behavioural sources, which set no
-breakpoints, and the wake bench runs a 20 ns reference and an 80 ns wake record. In
-`signoff sim` runs on the schematic, on a machine whose cores were all busy, bench
-`envelope` at tt_27C_1v80 took 177604 Newton iterations and 993 CPU seconds on
-38d8aa4 against 226775 and 1363 on e4c0f55, and bench `wake` at ff_85C_1v89 took
-144627 and 803 (with a 75 ns record) against 219336 and 1260, with the same settle
-time of 40.2 ns.
+Each whole-circuit bench logs its ngspice CPU time. The LO phases are trapezoids
+in behavioural sources, which set no breakpoints, and the wake bench runs a 20 ns
+reference and an 80 ns wake record. In the run above one `envelope` run took 764
+to 812 CPU seconds, one `envelope_codes31` run 818 to 855, one `wake` run 654 to
+720, and the `powerdown` bench 603 at ff. That run took 41.1 minutes of wall time
+and 276 CPU minutes, with two more simulations sharing the machine's 8 cores, so
+it is far over the 150 CPU minutes that CI is budgeted. The same benches take much
+less CPU time on a machine that is not full: in `signoff sim` runs with every core
+busy, bench `envelope` at tt_27C_1v80 took 177604 Newton iterations and 993 CPU
+seconds on 38d8aa4 against 226775 and 1363 on e4c0f55, and the CI run on e4c0f55
+took 175.5 CPU minutes in all.
 
 ## Getting started
 
