@@ -33,8 +33,8 @@ rail leaves zero with little extra lag. The transceiver
 drives `mag_i` and `mag_q` as the magnitude on top of `mag_ref_i` and `mag_ref_q`,
 which are the gate-source voltages of replicas of M1 with their drains held at the
 voltage of M1's drain. For example, a full-scale I of 0.7 V is
-`mag_i = mag_ref_i + 0.7 V`, 1.44 V at tt in the schematic local signoff run on
-625e0c2. While `cal` is high the followers hold both rails at ground.
+`mag_i = mag_ref_i + 0.7 V`, 1.45 V at tt in the schematic local signoff run on
+03210f6. While `cal` is high the followers hold both rails at ground.
 
 The detectors (two-section RC low-passes into a StrongARM latch) compare each
 branch's timing taps with each other, and the XOR of the two branches with its
