@@ -243,7 +243,7 @@ def fit_polarities(record):
     columns = model_columns(record, record["rail_i"], record["rail_q"])
     used = ~record["flip"]
     if np.linalg.matrix_rank(columns[used]) < columns.shape[1]:
-        raise MeterError("the window must hold cycles of every sign of I and Q to fit the four polarities")
+        raise MeterError("the window must hold cycles of every sign of I and Q to fit the six gains of the cycle model")
     gains, *_ = np.linalg.lstsq(columns[used], record["output"][used], rcond=None)
     error = record["output"][used] - columns[used] @ gains
     residual = np.sqrt(np.mean(np.abs(error) ** 2) / np.mean(np.abs(record["output"][used]) ** 2))

@@ -78,8 +78,8 @@ xsense_p out timed vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 * Each unit is an nfet gate on the node, its source and drain the group's plate.
 * A set bit grounds the plate, so the unit loads the node over its full swing at
 * every corner. A clear bit turns on the group's long pfets, which hold the plate
-* near vdda, so it follows the node without forming a channel and the unit adds little more than
-* its overlap.
+* near vdda, so it follows the node without forming a channel and the unit adds
+* little more than its overlap.
 * The units are MOS rather than MIM because a 1 um MIM, the smallest the rules
 * allow, moves 1.75 times between the high and low capacitor corners.
 
