@@ -107,7 +107,9 @@ reference and an 80 ns wake record. In the run above one `envelope` run took 764
 to 812 CPU seconds, one `envelope_codes31` run 818 to 855, one `wake` run 654 to
 720, and the `powerdown` bench 603 at ff. That run took 41.1 minutes of wall time
 and 276 CPU minutes, with two more simulations sharing the machine's 8 cores, so
-it is far over the 150 CPU minutes that CI is budgeted. The CPU seconds grow with
+it is far over the 150 CPU minutes that CI is budgeted. The whole `.ci/run` on c828d6a,
+in a fresh clone with nothing else running, took 40.0 minutes of wall time and 278
+CPU minutes. The CPU seconds grow with
 the load on the machine, so the Newton iterations are the fairer measure of the
 stimulus change: in `signoff sim` runs with every core busy, bench `envelope` at
 tt_27C_1v80 took 177604 iterations and 993 CPU seconds on 38d8aa4 against 226775
