@@ -63,8 +63,11 @@ def step_points(changes, level, stop, edge=50e-12):
     return points + [(stop, level(state))]
 
 
-def message(stop, start, static_deg=None, scale=FULL_SCALE_V, step=0.25e-9):
-    """Magnitude PWLs and sign change times of I and Q for one full-scale message period."""
+def message(stop, start, static_deg=None, scale=FULL_SCALE_V, step=0.25e-9, mag_step=None):
+    """Magnitude PWLs and sign change times of I and Q for one full-scale message period.
+
+    mag_step holds a static input at zero until that time, then steps it in 1 ns.
+    """
     def angle(time):
         if static_deg is not None:
             return math.radians(static_deg)
@@ -74,8 +77,14 @@ def message(stop, start, static_deg=None, scale=FULL_SCALE_V, step=0.25e-9):
     times = [index * step for index in range(int(round(stop / step)) + 1)]
     if static_deg is not None:
         times = [0.0, stop]
-    magnitude_i = [(time, scale * abs(math.cos(angle(time)))) for time in times]
-    magnitude_q = [(time, scale * abs(math.sin(angle(time)))) for time in times]
+    if static_deg is not None and mag_step is not None:
+        times = [0.0, mag_step, mag_step + 1e-9, stop]
+
+    def size(time):
+        return 0.0 if mag_step is not None and time <= mag_step else scale
+
+    magnitude_i = [(time, size(time) * abs(math.cos(angle(time)))) for time in times]
+    magnitude_q = [(time, size(time) * abs(math.sin(angle(time)))) for time in times]
     signs_i, signs_q = [], []
     if static_deg is None:
         period = 1 / MESSAGE_HZ
@@ -86,12 +95,14 @@ def message(stop, start, static_deg=None, scale=FULL_SCALE_V, step=0.25e-9):
     return magnitude_i, magnitude_q, (negative_i, signs_i), (negative_q, signs_q)
 
 
-def top(stop, start=10e-9, static_deg=None, pd_release=None, codes=MID_CODES, powered_down=False, magnitude=FULL_SCALE_V, mag_fixed=None):
+def top(stop, start=10e-9, static_deg=None, pd_release=None, codes=MID_CODES, powered_down=False, magnitude=FULL_SCALE_V,
+        mag_fixed=None, mag_step=None, lo_stopped=False):
     """Sources, load and the top-level instance.
 
     pd_release is the time at which power-down is released; powered_down holds it
     for the whole run. mag_fixed drives both magnitude inputs from a fixed voltage
-    in place of the DACs that follow mag_ref.
+    in place of the DACs that follow mag_ref. mag_step holds a static magnitude at
+    zero until that time. lo_stopped holds each LO pair at rest, positive pins low.
     """
     period = 1 / CARRIER_HZ
     edge = 25e-12
@@ -114,13 +125,18 @@ def top(stop, start=10e-9, static_deg=None, pd_release=None, codes=MID_CODES, po
     # ngspice drops to first order and cuts the step to a tenth at every corner of a pulse.
     # The 5 ps step limit of tran 5p still puts five timepoints on each 25 ps edge.
     for name, quarter in (("lo_i_p", 0), ("lo_q_p", 1), ("lo_i_n", 2), ("lo_q_n", 3)):
+        if lo_stopped:
+            level = "{vdd}" if name.endswith("_n") else "0"
+            lines += [f"v{name} {name}_source 0 {level}", f"r{name} {name}_source {name} 100"]
+            continue
         delay = f"{quarter * period / 4:.6g}"
         phase = f"(time-{delay}-{period:.6g}*floor((time-{delay})/{period:.6g}))"
         level = f"min(min({phase}/{edge:g}, 1), ({period / 2 + edge:.6g}-{phase})/{edge:g})"
         lines += [f"b{name} {name}_source 0 v = time < {delay} ? 0 : {{vdd}}*max(0, {level})",
                   f"r{name} {name}_source {name} 100"]
 
-    magnitude_i, magnitude_q, (negative_i, signs_i), (negative_q, signs_q) = message(stop, start, static_deg, magnitude)
+    magnitude_i, magnitude_q, (negative_i, signs_i), (negative_q, signs_q) = message(stop, start, static_deg, magnitude,
+                                                                                      mag_step=mag_step)
     lines += [
         "",
         "* Baseband: the magnitude DACs take mag_ref through their reference filter, the sign lines are logic",

@@ -1,6 +1,7 @@
 Follower loop stability, Tian injection at the sense point
 .include ../spice/bias.spice
 .include ../spice/follower.spice
+.include ../spice/half_bridge.spice
 
 vdda vdda 0 {vdd}
 vpd pd 0 0
@@ -10,6 +11,7 @@ iref vdda nref 10u
 
 .param magnitude=0.35
 .param push=0
+.param load=120
 
 * bias and both followers, Q idles at zero
 xbias vdda 0 nref pd pd_b ibias_i ibias_q bias
@@ -25,8 +27,15 @@ rmagq nmagq mag_q 1k
 
 * half-bridge load, its mean current, and what a sinking case pushes back
 * Near a zero rail the bridge returns about 0.46 mA of mean current into the rail.
-rload rail 0 120
+* The idle cases open the load to 1 Tohm. They stand for a chip that is powered up
+* with a magnitude applied and the LO stopped, where the rail carries no DC load.
+rload rail 0 {load}
 ipush 0 rail dc {push}
+
+* the rail's own half bridge, idle with its input low
+vbridge bridge_source 0 0
+rbridge bridge_source bridge_in 100
+xbridge vdda 0 bridge_in rail sw tap tap_b pd 0 half_bridge
 rloadq rail_q 0 120
 ipushq 0 rail_q dc 0.46m
 
@@ -37,16 +46,19 @@ iinject 0 rail dc 0 ac 0
 .control
 set num_threads=1
 set worst = 1000
-set tags = ( source_0p05 source_0p35 source_0p7 sink_5ma_0p35 sink_10ma_0p7 reverse_0p01 )
-set levels = ( 0.05 0.35 0.7 0.35 0.7 0.01 )
-set pushes = ( 0 0 0 7.917m 15.833m 0.46m )
+set tags = ( source_0p05 source_0p35 source_0p7 sink_5ma_0p35 sink_10ma_0p7 reverse_0p01 idle_0p2 idle_0p35 idle_0p5 return_0p2 return_0p35 return_0p5 )
+set levels = ( 0.05 0.35 0.7 0.35 0.7 0.01 0.2 0.35 0.5 0.2 0.35 0.5 )
+set pushes = ( 0 0 0 7.917m 15.833m 0.46m 0 0 0 0.4m 0.4m 0.4m )
+set loads = ( 120 120 120 120 120 120 1e12 1e12 1e12 1e12 1e12 1e12 )
 let index = 1
 foreach tag $tags
   set level = $levels[$&index]
   set current = $pushes[$&index]
+  set resistance = $loads[$&index]
   let index = index + 1
   alterparam magnitude = $level
   alterparam push = $current
+  alterparam load = $resistance
   reset
   op
   let railnow = v(rail)
