@@ -72,8 +72,10 @@ xg2off g2 cut vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * Miller compensation
 * 0.29 pf, scaled with the gm of M1
 xcc x ncc sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* 2 kohm, moves the PMOS stage's right half-plane zero to the left half-plane
-xrz ncc g2 vss sky130_fd_pr__res_high_po w=0.69 l=3.2
+* 1.6 kohm, moves the PMOS stage's right half-plane zero to the left half-plane.
+* 2 kohm left so much lift near 350 MHz that the loop crossed unity again there
+* whenever the sink conducted.
+xrz ncc g2 vss sky130_fd_pr__res_high_po w=0.69 l=2.2
 
 * output device
 * M2 sits in a deep n-well with its body on the rail, for gate headroom at ss
@@ -87,6 +89,14 @@ xm2 vdda g2 rail rail sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=30 ad=46.4 as=
 * The replica drain sits near X, not at vdda, so the ratio spreads with its DIBL.
 xm2rep fold g2 rail rail sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xscas sgate vcasp fold vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* 0.2 pf across the cascode, bottom plate on the sink gate
+* Whenever the sink conducts, its path from the replica through the fold and the sink
+* gate lags like an inductance on the rail, and with the decoupling capacitor it peaked
+* the rail's response to g2 near 250 MHz. With an unloaded rail nothing else damps
+* that, and the follower rang near 300 MHz. The capacitor carries the replica's fast
+* current around the fold's pole. A shunt on the sink gate damped it too, but slowed
+* the rail into each sign flip.
+xcfs fold sgate sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 xsdiode sgate sgate sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 3 kohm lets the sink grow faster than the control current
 xrsdeg sdeg vss vss sky130_fd_pr__res_high_po w=0.35 l=2.2
@@ -133,11 +143,11 @@ xcdec1 rail vss sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
 xcdec2 rail vss sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
 xcdec3 rail vss sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
 
-* wire load estimate, g2 includes the bottom plate of the Miller capacitor
+* wire load estimate, g2 and the sink gate include the bottom plates of their capacitors
 cwx x vss 10f
 cwg2 g2 vss 40f
 cwrep reptop vss 5f
 cwfold fold vss 10f
-cwsgate sgate vss 10f
+cwsgate sgate vss 30f
 cwfd fd vss 5f
 .ends follower
