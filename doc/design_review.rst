@@ -278,3 +278,9 @@ added cases 26 to 30 from its own small simulations.
        0.91 to 1.11 dB at ss (failure note on the sign delay from an RC).
      - The envelope bench's ``rail_at_flip_v`` and ``ripple_untrimmed_db``,
        with the sign taken straight from the pin.
+   * - 31
+     - Powered up with the LO stopped, the unloaded rail rang near 300 MHz
+       at ss, because the conducting sink peaked the rail's response.
+     - high
+     - 0.2 pF across the sink cascode, 1.6 kohm nulling resistor.
+     - Benches ``stability`` (idle cases) and ``idle``.

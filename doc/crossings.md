@@ -63,3 +63,16 @@ The half bridge's tap path was then redesigned (its own copy of the shared stage
 | `xor_sign`, `xor_swing` | ss transistors, low passives | 0.81 of the supply |
 
 The chain now holds the chain-centre row at this crossing. The phase XOR swings 0.81 of the supply there, against 0.9 for the row, so that case stays on the open list.
+
+## Follower with its idle cases
+
+The stability bench gained six cases with the rail unloaded (the half bridge idle, with 0 or 0.4 mA returned into the rail), and the follower a lead capacitor across its sink cascode (design failure note on the unloaded follower rail). Its two follower benches were run again at the four crossings on 511adfa (schematic, outside CI), each also at 85 C where the slow-transistor crossings are concerned.
+
+| Corner | `stability`, lowest of twelve cases | The same at 85 C | `follower_dc`, `sink_ma` |
+|---|---|---|---|
+| ss transistors, -40 C, 1.71 V, high passives | 68.9 deg | 65.3 deg | 23.9 mA |
+| ss transistors, -40 C, 1.71 V, low passives | 49.9 deg | 46.1 deg | 18.4 mA |
+| ff, 85 C, 1.71 V | 47.2 deg | | 12.9 mA |
+| ff, 85 C, 1.89 V, high passives | 64.3 deg | | 17.9 mA |
+
+Slow transistors with low passives, where the nulling resistor is smallest, come closest to the 45 deg of the row at 85 C.

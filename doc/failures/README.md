@@ -4,7 +4,7 @@ Each note here gives one failure met while the design was built, its cause and i
 
 | Block | Notes |
 |---|---|
-| Follower | `follower-gate-headroom`, `follower-no-sink`, `follower-replica-dibl`, `follower-replica-ringing`, `follower-rz-zero`, `follower-sink-local-loop`, `follower-tracking-slew`, `follower-narrow-input`, `follower-zero-dwell`, `follower-sink-set-point`, `follower-sink-gate-coupling`, `follower-sink-cascode-gate`, `follower-soft-floor-level`, `follower-magnitude-coupled-floor`, `follower-pmos-stage-current` |
+| Follower | `follower-gate-headroom`, `follower-no-sink`, `follower-replica-dibl`, `follower-replica-ringing`, `follower-rz-zero`, `follower-sink-local-loop`, `follower-tracking-slew`, `follower-narrow-input`, `follower-zero-dwell`, `follower-sink-set-point`, `follower-sink-gate-coupling`, `follower-sink-cascode-gate`, `follower-soft-floor-level`, `follower-magnitude-coupled-floor`, `follower-pmos-stage-current`, `follower-unloaded-rail` |
 | Chain and trim array | `chain-pulse-stages`, `chain-mid-code-balance`, `chain-two-stage-symmetric`, `chain-mim-units`, `chain-driven-output-balance`, `chain-top-codes-at-ss`, `chain-tap-step-at-ss`, `trim-node-precharge`, `trim-array-floating-plate`, `trim-switch-dead-zone`, `nfet-bin-fatal-at-ss` |
 | LO buffer | `lo-buffer-duty-at-ss`, `lo-buffer-bottom-plate-array` |
 | Half bridge | `predriver-first-stage-fanout`, `predriver-path-balance`, `predriver-shoot-through`, `predriver-interlock-cycle-time`, `tap-complement-skew`, `tap-path-variants-at-ss` |
