@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Powered up with the LO stopped: full-scale CW magnitudes stepped in, rails left with no DC load."""
+"""Full-scale CW magnitudes stepped in with the LO stopped, so that the rails carry no DC load."""
 
 from pathlib import Path
 

@@ -73,8 +73,7 @@ xg2off g2 cut vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * 0.29 pf, scaled with the gm of M1
 xcc x ncc sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * 1.6 kohm, moves the PMOS stage's right half-plane zero to the left half-plane.
-* 2 kohm left so much lift near 350 MHz that the loop crossed unity again there
-* whenever the sink conducted.
+* More lifts the loop near 350 MHz, where it comes back to unity while the sink conducts.
 xrz ncc g2 vss sky130_fd_pr__res_high_po w=0.69 l=2.2
 
 * output device
@@ -90,12 +89,9 @@ xm2 vdda g2 rail rail sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=30 ad=46.4 as=
 xm2rep fold g2 rail rail sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xscas sgate vcasp fold vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * 0.2 pf across the cascode, bottom plate on the sink gate
-* Whenever the sink conducts, its path from the replica through the fold and the sink
-* gate lags like an inductance on the rail, and with the decoupling capacitor it peaked
-* the rail's response to g2 near 250 MHz. With an unloaded rail nothing else damps
-* that, and the follower rang near 300 MHz. The capacitor carries the replica's fast
-* current around the fold's pole. A shunt on the sink gate damped it too, but slowed
-* the rail into each sign flip.
+* While the sink conducts, its path through the fold lags like an inductance on the rail
+* and peaks the rail's response to g2 near 250 MHz, which an unloaded rail does not damp.
+* The capacitor takes the replica's fast current around the fold's pole.
 xcfs fold sgate sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 xsdiode sgate sgate sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 3 kohm lets the sink grow faster than the control current
