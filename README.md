@@ -29,47 +29,50 @@ that the IP works behind bond wires and its current can be split by group.
 ## Results
 
 Every figure below is from schematic simulation (junction areas and estimated
-wire loads, no layout yet) in a local `signoff run` on commit 03210f6, whose
-netlists and benches are those of the commit that closes this round, with every
-code at mid code, because the calibration is not built yet. The envelope figures
-come from bench `envelope` (one 10 MHz full-scale quadrature message period after
-10 ns of warm-up, every supply pin behind a 1 nH and 0.3 ohm bond wire), the wake
-figure from bench `wake`, the power-down figure from bench `powerdown`, the phase
-margin from bench `stability` and the residual duty from bench `duty` (30
-fixed-seed mismatch samples at tt). Open rows are listed with their measured
-causes in `signoff/pending`.
+wire loads, no layout yet) in the `.ci/run` of a fresh clone of commit c8b86a7
+(later commits change comments and documents only), with every code at mid code,
+because the calibration is not built yet. The envelope figures come from bench
+`envelope` (one 10 MHz full-scale quadrature message period after 10 ns of
+warm-up, every supply pin behind a 1 nH and 0.3 ohm bond wire, each LO pin driven
+rail to rail with 25 ps ramps through 100 ohm), the wake figure from bench `wake`,
+the power-down figure from bench `powerdown`, the phase margin from bench
+`stability`, the idle rails from bench `idle` and the residual duty from bench
+`duty` (30 fixed-seed mismatch samples at tt). Open rows are listed with their
+measured causes in `signoff/pending`.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v71 | ff_85C_1v89 | Status |
 |---|---|---|---|---|---|
-| Output phasor turns (`function`) | 0.9 to 1.1 | 0.977 | 0.982 | 0.974 | met |
+| Output phasor turns (`function`) | 0.9 to 1.1 | 0.976 | 0.981 | 0.974 | met |
 | Output fundamental, mean over the message | at least 2 dBm | 3.98 dBm | 4.02 dBm | 3.63 dBm | met |
-| Efficiency, all supply power | at least 3 % | 3.58 % | 4.20 % | 2.81 % | missed at ff |
-| Supply current at full scale | at most 56 mA at tt | 38.7 mA | 35.0 mA | 43.4 mA | met |
-| Envelope ripple after trim | at most 1 dB | not measured | not measured | not measured | needs the calibration |
-| Wake-up to within 0.5 dB | at most 200 ns | 39.0 ns | 40.2 ns | 40.2 ns | met |
+| Efficiency, all supply power | at least 3 % | 3.58 % | 4.21 % | 2.81 % | missed at ff |
+| Supply current at full scale | at most 56 mA at tt | 38.8 mA | 35.0 mA | 43.4 mA | met |
+| Envelope ripple after trim | at most 1 dB | not measured | not measured | not measured | needs the calibration; untrimmed, the built circuit already misses 1 dB at ff and with slow transistors at 85 C and 1.71 V when the sign flips fall at some places in the carrier cycle, in the flip cycle, which the calibration does not trim |
+| Wake-up to within 0.5 dB | at most 200 ns | 39.4 ns | 40.2 ns | 40.2 ns | met |
 | Analog power-down current | at most 20 uA at ff | | | 12.7 uA | met |
-| Follower phase margin | at least 45 deg | 62.3 deg | 69.9 deg | 47.9 deg | met |
+| Follower phase margin, lowest over its rail loads (120 ohm with 0, 0.46, 7.9 or 15.8 mA pushed into the rail, or no resistive load with 0 or 0.4 mA, rails of 0.01 to 0.7 V, the rail's half bridge idle) | at least 45 deg | 58.3 deg | 68.9 deg | 47.3 deg | met |
 | Calibration time | at most 6.4 us | | | | not built |
 | Model against transistors | at most 0.5 dB | | | | not built |
 | 5 dBm at typical (stretch) | at least 5 dBm | 3.98 dBm | | | missed, gates nothing |
-| Residual duty, mean and 3 sigma (stretch) | within 1 % | -0.70 to 0.35 % | | | met |
+| Residual duty, mean and 3 sigma (stretch) | within 1 % | -0.70 to 0.35 % | | | met, from the bench's own search on the I+ chain; the chip has no calibration yet |
 | Logic reset test, unknown outputs | 0 | 0 | | | met |
 
 The rows that the project adds for its own budgets, from the same run:
 
 | Row | Budget | tt_27C_1v80 | ss_m40C_1v71 | ff_85C_1v89 | Status |
 |---|---|---|---|---|---|
-| Efficiency at mid codes (`efficiency_margin`) | at least 3.4 % | 3.58 % | 4.20 % | 2.81 % | missed at ff |
+| Efficiency at mid codes (`efficiency_margin`) | at least 3.4 % | 3.58 % | 4.21 % | 2.81 % | missed at ff |
 | Efficiency, chain codes at 31 | at least 3.4 % | 3.64 % | 4.03 % | 2.86 % | missed at ff |
-| Rail RSS per carrier cycle, peak to peak | at most 0.4 dB | 0.32 dB | 0.35 dB | 0.25 dB | met |
-| Rail at a sign flip | at most 0.1 V | 0.068 V | 0.064 V | 0.093 V | met |
-| Envelope ripple at mid codes | at most 0.8 dB | 0.79 dB | 0.50 dB | 0.87 dB | missed at ff |
-| Supply ripple at the IP's pins | at most 50 mV | 14.0 mV | 13.5 mV | 18.1 mV | met |
+| Rail RSS per carrier cycle, peak to peak | at most 0.4 dB | 0.28 dB | 0.37 dB | 0.25 dB | met |
+| Rail at a sign flip | at most 0.1 V | 0.069 V | 0.064 V | 0.095 V | met |
+| Envelope ripple at mid codes, at the benches' one sign placement (three of the four flips in the window) | at most 0.8 dB | 0.79 dB | 0.51 dB | 0.89 dB | missed at ff |
+| Supply ripple at the IP's pins | at most 50 mV | 13.5 mV | 14.7 mV | 18.1 mV | met |
 | Full-scale `mag` input | at most 1.51 V at ss | | 1.461 V | | met |
-| Both followers at full scale | at most 11 mA at tt | 12.3 mA | | | missed |
+| Both followers at full scale | at most 11 mA at tt | 12.4 mA | | | missed |
 | Detectors and XOR outside calibration | at most 0.01 mA at tt | 0.01 uA | | | met |
 | `mag_ref` against the rail's zero | within 5 mV | 0.2 mV | -3.0 mV | -0.8 mV | met |
 | Follower sink at 0.35 V | at least 3 mA | 19.8 mA | 23.9 mA | 13.5 mA | met |
+| Follower phase margin with slow transistors at 85 C and 1.71 V, the same rail loads | at least 45 deg | | 65.3 deg | | met |
+| Idle rails, peak to peak 300 to 500 ns after full-scale CW magnitudes are stepped in with the LO stopped | at most 1 mV at ss | | 11 pV | | met |
 | Chain duty at mid code, at the tap | 49 to 51 % | 50.0 % | 50.6 % | 49.6 % | met |
 | Carrier at every chain code | yes | yes | yes | yes | met |
 | Chain monotonic | yes | yes | yes | yes | met |
@@ -95,7 +98,7 @@ The rows that the project adds for its own budgets, from the same run:
 At tt the supply current splits into 20.9 mA on `vdda` (the half bridges with
 their taps, and the bias), 2.6 mA on `vdda_drv` (chains and muxes), 2.9 mA on
 `vdda_lo` (LO buffers), 0.01 uA on `vdda_det` (detectors and XOR, idle outside
-calibration) and 12.3 mA on `vdda_fol` (followers), with 0.10 mW drawn from the
+calibration) and 12.4 mA on `vdda_fol` (followers), with 0.10 mW drawn from the
 four LO inputs. Full scale took `mag_i` = 1.45 V at tt, 1.46 V at ss and 1.40 V
 at ff, each 0.7 V above its `mag_ref`. The crossings of the ranges (`make -j4
 crossings`, outside CI) are recorded in `doc/crossings.md`, and the parts of the
@@ -103,17 +106,12 @@ untrimmed envelope ripple in `doc/ripple_parts.md`.
 
 Each whole-circuit bench logs its ngspice CPU time. The LO phases are trapezoids
 in behavioural sources, which set no breakpoints, and the wake bench runs a 20 ns
-reference and an 80 ns wake record. In the run above one `envelope` run took 764
-to 812 CPU seconds, one `envelope_codes31` run 818 to 855, one `wake` run 654 to
-720, and the `powerdown` bench 603 at ff. That run took 41.1 minutes of wall time
-and 276 CPU minutes, with two more simulations sharing the machine's 8 cores, so
-it is far over the 150 CPU minutes that CI is budgeted. The whole `.ci/run` on c828d6a,
-in a fresh clone with nothing else running, took 40.0 minutes of wall time and 278
-CPU minutes. The CPU seconds grow with
-the load on the machine, so the Newton iterations are the fairer measure of the
-stimulus change: in `signoff sim` runs with every core busy, bench `envelope` at
-tt_27C_1v80 took 177604 iterations and 993 CPU seconds on 38d8aa4 against 226775
-and 1363 on e4c0f55.
+reference and an 80 ns wake record. In the run above one `envelope` run took 294
+to 316 CPU seconds, one `envelope_codes31` run 227 to 235, one `wake` run 272 to
+298, the `powerdown` bench 247 at ff and the `idle` bench 21 at ss. The whole
+`.ci/run` took 15.4 minutes of wall time and 106 CPU minutes (105 user, 1 sys) on
+the machine's 8 cores with no other simulation running, within the 30 minutes and
+150 CPU minutes that CI is budgeted.
 
 ## Getting started
 

@@ -33,8 +33,8 @@ rail leaves zero with little extra lag. The transceiver
 drives `mag_i` and `mag_q` as the magnitude on top of `mag_ref_i` and `mag_ref_q`,
 which are the gate-source voltages of replicas of M1 with their drains held at the
 voltage of M1's drain. For example, a full-scale I of 0.7 V is
-`mag_i = mag_ref_i + 0.7 V`, 1.45 V at tt in the schematic local signoff run on
-03210f6. While `cal` is high the followers hold both rails at ground.
+`mag_i = mag_ref_i + 0.7 V`, 1.45 V at tt in the schematic `.ci/run` on
+c8b86a7. While `cal` is high the followers hold both rails at ground.
 
 The detectors (two-section RC low-passes into a StrongARM latch) compare each
 branch's timing taps with each other, and the XOR of the two branches with its
@@ -58,7 +58,7 @@ measure each group's current.
 | `vdda_det` | supply | detectors and phase XOR, same voltage as `vdda` |
 | `vdda_fol` | supply | followers, same voltage as `vdda` |
 | `vccd` | supply | logic supply, the same voltage as `vdda` |
-| `lo_i_p`, `lo_i_n`, `lo_q_p`, `lo_q_n` | in | 2.4 GHz LO, four phases, rail to rail, Q a quarter period after I |
+| `lo_i_p`, `lo_i_n`, `lo_q_p`, `lo_q_n` | in | 2.4 GHz LO, four phases, Q a quarter period after I, rail to rail with edges no slower than the testbenches' 25 ps ramps through 100 ohm at every corner. Slower rising edges shrink the duty trim at the slow corner and can make it non-monotonic. |
 | `mag_i`, `mag_q` | in | magnitude above `mag_ref_i`, `mag_ref_q`, up to VDDA - 0.2 V in all |
 | `mag_ref_i`, `mag_ref_q` | out | zero reference of each magnitude input |
 | `neg_i`, `neg_q` | in | sign, high selects the inverted carrier |

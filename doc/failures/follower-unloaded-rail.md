@@ -28,6 +28,6 @@ Any shunt on the sink gate slowed the rail into each sign flip, because the flip
 
 ## Fix
 
-0.2 pF of MIM from the fold to the sink gate carries the replica's fast current around the fold's pole, which takes phase lag out of the sink path without a shunt. The nulling resistor went from 2.0 to 1.6 kohm, which takes the Miller zero's lift out of the band of the second crossing. In the stability bench the lowest margin is now 58.3, 68.9 and 47.3 deg at tt, ss and ff and 65.3 deg with slow transistors at 85 C and 1.71 V, with a gain margin of 5.0 dB or more, and bench `idle` settles to nanovolts at ss_m40C_1v71. `follower_track` gives 0.077, 0.071 and 0.088 V at a flip at tt, ss and ff, and the followers' overhead stays at 1.3 to 1.4 mA. In scratch envelope runs with an ideal 0.2 pF in place of the MIM capacitor, the efficiency at ff stayed at 2.81 %, and rail tracking, the rail at a flip and the untrimmed ripple moved by 0.04 dB, 3 mV and 0.02 dB at most.
+0.2 pF of MIM from the fold to the sink gate carries the replica's fast current around the fold's pole, which takes phase lag out of the sink path without a shunt. The nulling resistor went from 2.0 to 1.6 kohm, which takes the Miller zero's lift out of the band of the second crossing. In the stability bench the lowest margin is now 58.3, 68.9 and 47.3 deg at tt, ss and ff and 65.3 deg with slow transistors at 85 C and 1.71 V, with a gain margin of 5.0 dB or more, and bench `idle` settles to nanovolts at ss_m40C_1v71. `follower_track` gives 0.077, 0.071 and 0.088 V at a flip at tt, ss and ff, and the followers' overhead stays at 1.3 to 1.4 mA. The whole circuit keeps its figures. Against the local signoff run on 03210f6, whose netlists are those of 6b7f08d, the `.ci/run` on c8b86a7 gives an efficiency at ff of 2.81 % before and after, rail tracking of 0.28, 0.37 and 0.25 dB at tt, ss and ff (0.32, 0.35 and 0.25 dB before), 0.069, 0.064 and 0.095 V at a flip (0.068, 0.064 and 0.093 V), an untrimmed ripple of 0.79, 0.51 and 0.89 dB (0.79, 0.50 and 0.87 dB), a wake of 39.4 to 40.2 ns and 12.7 uA in power-down (schematic).
 
 The stability bench feeds its followers from an ideal supply. With the supply pin's 1 nH bond wire and its 51 pF bank in a scratch copy, the margins are lower (46.8 deg at ff, and -32.6 deg at ss on the follower of 6b7f08d), so the whole-circuit `idle` bench is the case that holds the follower to its real supply.
