@@ -76,12 +76,10 @@ def message(stop, start, static_deg=None, scale=FULL_SCALE_V, step=0.25e-9, mag_
     # A static input gets only its end points, because ngspice cuts the step at every PWL point.
     times = [index * step for index in range(int(round(stop / step)) + 1)]
     if static_deg is not None:
-        times = [0.0, stop]
-    if static_deg is not None and mag_step is not None:
-        times = [0.0, mag_step, mag_step + 1e-9, stop]
+        times = [0.0, stop] if mag_step is None else [0.0, mag_step, mag_step + 1e-9, stop]
 
     def size(time):
-        return 0.0 if mag_step is not None and time <= mag_step else scale
+        return 0.0 if static_deg is not None and mag_step is not None and time <= mag_step else scale
 
     magnitude_i = [(time, size(time) * abs(math.cos(angle(time)))) for time in times]
     magnitude_q = [(time, size(time) * abs(math.sin(angle(time)))) for time in times]
