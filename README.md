@@ -30,7 +30,7 @@ that the IP works behind bond wires and its current can be split by group.
 
 Every figure below is from schematic simulation (junction areas and estimated
 wire loads, no layout yet) in the `.ci/run` of a fresh clone of commit c8b86a7
-(later commits change comments, documents and the context lines of one fault patch only), with every code at mid code,
+(later commits change comments, documents, the context lines of one fault patch and the magnitude step that only bench `idle` uses), with every code at mid code,
 because the calibration is not built yet. The envelope figures come from bench
 `envelope` (one 10 MHz full-scale quadrature message period after 10 ns of
 warm-up, every supply pin behind a 1 nH and 0.3 ohm bond wire, each LO pin driven
